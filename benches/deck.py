@@ -1,0 +1,114 @@
+"""Pieces of the core testbench shared by the command benches."""
+import os
+import subprocess
+
+FRAME_NS = 50.0
+EDGE_NS = 10.0
+PRECHARGE_NS = 6.0
+RISE_PS = 30.0
+
+DRIVER = """
+.subckt drv_inv A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u
+.ends drv_inv
+"""
+
+
+def environment():
+    """The sign-off variables a command bench must have, or a clear failure."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"missing environment: {' '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def step(name, times_ns, vdd, rise_ps=RISE_PS):
+    """PWL source that rises at each time and falls 20 ns later."""
+    points = ["0 0"]
+    for time in times_ns:
+        start = time - rise_ps / 2000.0
+        points.append(f"{start:.6f}n 0")
+        points.append(f"{start + rise_ps / 1000.0:.6f}n {vdd}")
+        points.append(f"{time + 20.0:.6f}n {vdd}")
+        points.append(f"{time + 20.0 + rise_ps / 1000.0:.6f}n 0")
+    return f"V{name} {name}_src 0 PWL({' '.join(points)})\n"
+
+
+def driven(name, node, vdd_node="vdrv"):
+    """Two inverters between an ideal source and the IP pin, so the pin sees a real edge."""
+    return (f"X{name}1 {name}_src {name}_mid {vdd_node} 0 drv_inv\n"
+            f"X{name}2 {name}_mid {node} {vdd_node} 0 drv_inv\n")
+
+
+def precharge(frames, vdd):
+    """PRE high for the first 6 ns of each frame."""
+    points = ["0 {v}".format(v=vdd)]
+    for frame in range(frames):
+        start = frame * FRAME_NS
+        if frame:
+            points.append(f"{start - 0.015:.6f}n 0")
+            points.append(f"{start + 0.015:.6f}n {vdd}")
+        points.append(f"{start + PRECHARGE_NS - 0.015:.6f}n {vdd}")
+        points.append(f"{start + PRECHARGE_NS + 0.015:.6f}n 0")
+    return f"VPRE pre_src 0 PWL({' '.join(points)})\n"
+
+
+def input_edges(inputs_ps, first_frame=0):
+    """Edge times of INA and INB, centred on 10 ns into each frame; A leads for a positive input."""
+    times_a, times_b = [], []
+    for index, dt in enumerate(inputs_ps):
+        centre = (first_frame + index) * FRAME_NS + EDGE_NS
+        times_a.append(centre - dt / 2000.0)
+        times_b.append(centre + dt / 2000.0)
+    return times_a, times_b
+
+
+def core_deck(title, env, root, inputs_ps, extra=""):
+    """A deck of the core with its bias, running one frame per input."""
+    vdd = os.environ.get("SIGNOFF_VDD", "1.2")
+    frames = len(inputs_ps)
+    times_a, times_b = input_edges(inputs_ps)
+    measures = []
+    for frame in range(frames):
+        td = frame * FRAME_NS + PRECHARGE_NS + 1.0
+        measures.append(f"meas tran fa_{frame} when v(fa)={float(vdd) / 2} rise=1 td={td}n")
+        measures.append(f"meas tran fb_{frame} when v(fb)={float(vdd) / 2} rise=1 td={td}n")
+    return f"""{title}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {root}/cells/ta_core.spice
+.options method=gear reltol=1e-4
+{DRIVER}
+VDD vdd 0 {{vdd}}
+VDRV vdrv 0 {{vdd}}
+IREF vdd iref 10u
+XBIAS iref vbn vcn vbc vdd 0 ta_bias
+XCORE ina inb pre ra rb vth fa fb vbn vcn vbc vdd 0 ta_core
+XLA fa 0 cparasitic c=10f
+XLB fb 0 cparasitic c=10f
+{step('ina', times_a, vdd)}{step('inb', times_b, vdd)}{precharge(frames, vdd)}{driven('ina', 'ina')}{driven('inb', 'inb')}{driven('pre', 'pre')}{extra}
+.control
+save v(fa) v(fb)
+tran 20p {frames * FRAME_NS}n
+{chr(10).join(measures)}
+.endc
+.end
+"""
+
+
+def run(deck_path):
+    """Run ngspice on one deck; any error or a failed measure is a failure."""
+    result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True,
+                            cwd=os.path.dirname(deck_path))
+    log = result.stdout + result.stderr
+    with open(deck_path + ".log", "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {deck_path} (exit {result.returncode})")
+    for line in log.splitlines():
+        lowered = line.lower()
+        if "error" in lowered and "gmin" not in lowered:
+            raise SystemExit(f"ngspice error in {deck_path}: {line.strip()}")
+    return log

@@ -1,0 +1,41 @@
+headroom: leading ramp node against the threshold after a 200 ps input
+.include $ROOT/cells/ta_core.spice
+.options method=gear reltol=1e-4
+
+.subckt drv_inv A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u
+.ends drv_inv
+
+VDD vdd 0 {vdd}
+VDRV vdrv 0 {vdd}
+IREF vdd iref 10u
+XBIAS iref vbn vcn vbc vdd 0 ta_bias
+XCORE ina inb pre ra rb vth fa fb vbn vcn vbc vdd 0 ta_core
+XLA fa 0 cparasitic c=10f
+XLB fb 0 cparasitic c=10f
+
+* A leads by 200 ps, centred on 10 ns; the second frame is measured
+VINA ina_src 0 PULSE(0 {vdd} 9.885n 30p 30p 20n 50n)
+VINB inb_src 0 PULSE(0 {vdd} 10.085n 30p 30p 20n 50n)
+VPRE pre_src 0 PULSE({vdd} 0 5.985n 30p 30p 43.97n 50n)
+XINA1 ina_src ina_mid vdrv 0 drv_inv
+XINA2 ina_mid ina vdrv 0 drv_inv
+XINB1 inb_src inb_mid vdrv 0 drv_inv
+XINB2 inb_mid inb vdrv 0 drv_inv
+XPRE1 pre_src pre_mid vdrv 0 drv_inv
+XPRE2 pre_mid pre vdrv 0 drv_inv
+
+.control
+save v(ra) v(vth) v(fa) v(xcore.xsteer.ab)
+tran 20p 64n
+* IB1 has left the leading node a few gates after AB, so look 300 ps later
+meas tran tab when v(xcore.xsteer.ab)=0.54 rise=1 td=57n
+let t_end = tab + 300e-12
+meas tran ra_end find v(ra) at=$&t_end
+meas tran vth_end find v(vth) at=$&t_end
+meas tran fa_end find v(fa) at=$&t_end
+let margin_mv = (ra_end - vth_end) * 1000
+print margin_mv fa_end
+.endc
+.end
