@@ -9,8 +9,8 @@ RISE_PS = 30.0
 
 DRIVER = """
 .subckt drv_inv A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u
-XP Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=6u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=9u l=0.13u
 .ends drv_inv
 """
 

@@ -3,8 +3,8 @@ offset: zero input, second of two frames
 .options method=gear reltol=1e-4
 
 .subckt drv_inv A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u
-XP Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=6u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=9u l=0.13u
 .ends drv_inv
 
 VDD vdd 0 {vdd}

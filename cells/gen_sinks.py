@@ -1,53 +1,60 @@
+#!/usr/bin/env python3
+"""Writes ta_sinks.spice: the unit-sink array in its common-centroid order."""
 import sys
-rows, cols = 6, 11
-centre = {(2, 5): "A", (3, 5): "B"}
-cells = [(r, c) for r in range(rows) for c in range(cols) if (r, c) not in centre]
-# point-symmetric pairs about the array centre
-pairs, seen = [], set()
-for r, c in cells:
-    if (r, c) in seen:
-        continue
-    mate = (rows - 1 - r, cols - 1 - c)
-    seen |= {(r, c), mate}
-    pairs.append(((r, c), mate))
-grid = {}
-grid.update(centre)
-for index, (p, q) in enumerate(pairs):
-    r, c = p
-    group = str(1 + index % 4)
-    grid[p] = grid[q] = group
-counts = {}
-for v in grid.values():
-    counts[v] = counts.get(v, 0) + 1
-print(counts)
-for g in "1234":
-    pts = [k for k, v in grid.items() if v == g]
-    print(g, sum(r for r, c in pts) / len(pts), sum(c for r, c in pts) / len(pts))
-lines = [".subckt ta_sinks X1 X2A X2B VBN VSS", "* Written by gen_sinks.py, so change the script rather than this file", ""]
-lines.append("* Common-centroid plan, one letter per unit, D dummy, 1 to 4 the IB1 groups on X1")
-lines.append("* and A, B the IB2 units on X2A and X2B. Rows are listed top to bottom.")
-full = []
-for r in range(-1, rows + 1):
-    row = ""
-    for c in range(-1, cols + 1):
-        row += grid.get((r, c), "D") if 0 <= r < rows and 0 <= c < cols else "D"
-    full.append(row)
-    lines.append("*   " + " ".join(row))
-lines.append("")
-count = {"D": 0, "1": 0, "2": 0, "3": 0, "4": 0, "A": 0, "B": 0}
-for r in range(-1, rows + 1):
-    lines.append(f"* ROW {r + 2}")
-    for c in range(-1, cols + 1):
-        label = grid.get((r, c), "D") if 0 <= r < rows and 0 <= c < cols else "D"
-        count[label] += 1
-        size = "w=3.5u l=10u"
-        if label == "D":
-            name, drain, gate, note = f"XMD{count['D']}", "VSS", "VSS", "dummy, off"
-        elif label in "AB":
-            name, drain, gate, note = f"XM2{label}", f"X2{label}", "VBN", f"IB2{label.lower()} unit, 5 uA"
-        else:
-            name, drain, gate, note = f"XM1G{label}U{count[label]}", "X1", "VBN", f"IB1 group {label}, 5 uA"
-        lines.append(f"{name} {drain} {gate} VSS VSS sg13_lv_nmos {size} ; {note}")
+
+ROWS, COLUMNS = 6, 11
+UNIT = "w=3.5u l=10u"
+CENTRE = {(2, 5): "A", (3, 5): "B"}
+
+
+def plan():
+    """Letters per site: X2A and X2B at the centre, IB1 groups 1 to 4 on point-symmetric pairs."""
+    grid = dict(CENTRE)
+    sites = [(r, c) for r in range(ROWS) for c in range(COLUMNS) if (r, c) not in CENTRE]
+    seen = set()
+    index = 0
+    for r, c in sites:
+        if (r, c) in seen:
+            continue
+        mate = (ROWS - 1 - r, COLUMNS - 1 - c)
+        seen |= {(r, c), mate}
+        grid[(r, c)] = grid[mate] = str(1 + index % 4)
+        index += 1
+    return grid
+
+
+def label(grid, r, c):
+    inside = 0 <= r < ROWS and 0 <= c < COLUMNS
+    return grid.get((r, c), "D") if inside else "D"
+
+
+def netlist(grid):
+    lines = [".subckt ta_sinks X1 X2A X2B VBN VSS",
+             "* Written by gen_sinks.py, so change the script rather than this file", "",
+             "* Common-centroid plan, one letter per unit, D dummy, 1 to 4 the IB1 groups on X1",
+             "* and A, B the IB2 units on X2A and X2B. Rows are listed top to bottom."]
+    for r in range(-1, ROWS + 1):
+        lines.append("*   " + " ".join(label(grid, r, c) for c in range(-1, COLUMNS + 1)))
     lines.append("")
-lines.append(".ends")
-open(sys.argv[1] if len(sys.argv) > 1 else "/work/main/cells/ta_sinks.spice", "w").write("\n".join(lines) + "\n")
+    count = {name: 0 for name in "D1234AB"}
+    for r in range(-1, ROWS + 1):
+        lines.append(f"* ROW {r + 2}")
+        for c in range(-1, COLUMNS + 1):
+            letter = label(grid, r, c)
+            count[letter] += 1
+            if letter == "D":
+                name, drain, gate, note = f"XMD{count['D']}", "VSS", "VSS", "dummy, off, a unit's size for matching at the array edge"
+            elif letter in "AB":
+                name, drain, gate, note = f"XM2{letter}", f"X2{letter}", "VBN", f"IB2{letter.lower()} unit, 5 uA, 35 um2 at Vov 0.3 V for offset"
+            else:
+                name, drain, gate, note = f"XM1G{letter}U{count[letter]}", "X1", "VBN", f"IB1 group {letter}, 5 uA, 35 um2 at Vov 0.3 V for ratio accuracy"
+            lines.append(f"{name} {drain} {gate} VSS VSS sg13_lv_nmos {UNIT} ; {note}")
+        lines.append("")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else "cells/ta_sinks.spice"
+    with open(target, "w") as handle:
+        handle.write(netlist(plan()))
