@@ -110,6 +110,27 @@ Co-simulation
 Limits still missed
 -------------------
 
+Offset (15 ps, mean plus three sigma of 30 samples at tt)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A mismatch run of the steering alone (20 seeds, A and B driven together)
+splits the A-to-B turn-on difference by stage: 0.74 ps sigma at the pins (the
+bench drivers), 1.73 ps after the edge capture, 2.06 ps after NA1 and 2.78 ps
+at the cascode gates. With about 2.3 ps from the IB2 units and 2.5 ps from the
+comparators this adds up to the 5.5 ps sigma seen. Attempts, offset bench:
+
+#. Master-slave edge flip-flops, 4 uA units, 20 um2 comparator inputs:
+   -31.2 to 33.9 ps (sigma 10.8 ps).
+#. Two-gate edge capture, 5 uA units, 10 um2 comparator inputs: -17.8 ps
+   (sigma 5.67 ps).
+#. Bench drivers of 6u/9u so that they add less of their own mismatch:
+   -17.5 ps (sigma 5.52 ps). Gating gates sized up further gave -16.7 ps
+   (sigma 5.18 ps) but broke the linearity (gain attempt 6), so that was not
+   kept.
+
+The next step is larger units and comparator inputs together, which costs
+node capacitance and so frame time, and a shorter pin-to-cascode path.
+
 Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -126,6 +147,15 @@ hand-overs at X1 bend the transfer below about 50 ps. Attempts, each at tt:
 #. T0 longer by two and four inverters (sweeps): gain 58.0 and 55.6, inl_pct
    1.69 and 1.59. Longer T0 loses gain as gds T0/C predicts and barely helps
    linearity, so the bend at small inputs does not come from T0.
+
+5. Two halves of IB1 joined by a link switch that opens at the second edge,
+   so that each node draws its own half in the shared phase (sweep): gain
+   48.9, inl_pct 5.25. The 48 um cascode's gate-drain kick (about 50 mV on a
+   ramp node at each switching) and the link's own switching spoil it; dropped.
+6. Gating gates sized up for matching (NA1 k=5, GA1 6u/9u, edge capture k=8
+   and k=12; whole sign-off run): inl_pct 3.2 to 3.4 at every corner and
+   function_tt 2 at tt, because the dump twin now lagged further behind the
+   ramp cascodes. Reverted.
 
 What is left to try: smaller cascodes from a lower unit Vov (a lower X lets VCN
 fall, so the cascodes can run denser and switch faster), which shortens both T0

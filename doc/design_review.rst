@@ -5,8 +5,7 @@ The plan was reviewed before design by readers who had only the specification
 and the plan. Each finding below gave a failing case worked by hand; the fix is
 built into the schematic, and the last column names the bench or test that would
 show the fault if it came back. A second reading of the plan raised cases C1 to
-C3 after the first circuit was drawn up; they are checked against the schematic
-here.
+C3, each checked as its row says.
 
 .. list-table::
    :header-rows: 1
@@ -41,9 +40,10 @@ here.
    * - R4
      - serious
      - One comparator and 14 um2 units in the offset budget give 15.6 ps.
-     - Units of at least 28 um2, comparator inputs of at least 10 um2 (see
-       the design notes), two comparators in the budget.
-     - offset bench, 30 fixed-seed mismatch samples
+     - Units of 35 um2 at Vov 0.3 V, comparator inputs of 10 um2 (20 um2
+       loaded the ramp node with 110 fF, see the design notes), two
+       comparators in the budget.
+     - offset bench, 30 fixed-seed mismatch samples (still missed, pending)
    * - R5
      - serious
      - A 10 ps window from static gates is a runt pulse and bends the transfer
@@ -54,7 +54,7 @@ here.
      - moderate
      - OVER flagged only a missing comparator, so 0.5 ns read as a valid count.
      - OVER also when COUNT reaches 8.
-     - system bench (special cases)
+     - system bench, row special_cases
    * - R7
      - moderate
      - The comparator kick on VTH decays inside the output window.
@@ -82,18 +82,22 @@ here.
      - Floating cascode sources between TG and cascode kick X1 when switched
        in, bending the transfer.
      - Cascode sources tied to the unit drains; the gates are switched between
-       VCN and VSS. VCN is decoupled.
+       VCN and VSS, and VCN comes from a follower with 10 pF. The circuit was
+       built this way from the start, so the plan's series gates were never
+       simulated.
      - gain bench (inl_pct)
    * - C2
      - serious
      - The frame row ends at the trailing comparator, but the sequencer needs
        about 4 ns more, and comparator inputs load the ramp node well beyond
        the plan.
-     - conversion_ns counts 6 ns after the trailing comparator. The node was
-       recomputed with the comparator input (see the design notes).
+     - conversion_ns counts 6 ns after the trailing comparator. The case
+       held: with the comparator input the node carried about 300 fF and the
+       trailing comparator fired 48.9 ns after precharge at 1.32 V. Units went
+       to 5 uA.
      - frame bench (conversion_ns)
    * - C3
      - moderate
      - Nothing aligns the free-running frame with the input edges.
      - SYNC input restarts the frame; CLK must be 25 times the input rate.
-     - system bench (sync_errors)
+     - system bench, row sync_recovery

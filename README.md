@@ -43,13 +43,32 @@ and both IB2 to their nodes, so no steering window is shorter than T0.
 ## Results at typical
 
 Every figure below is from the schematic (hand-written SPICE with the kit's
-estimated wire loads), at tt, 1.2 V and 27 C unless the row says otherwise, and
-comes from the run named beside it. Nothing is drawn yet. Open rows, with their
+estimated wire loads), at tt, 1.2 V and 27 C unless the row says otherwise.
+Nothing is drawn yet. All figures come from one run of
+`signoff run signoff/putax.toml` on the schematic of this commit (the command
+that CI runs), read from its `build/signoff/putax/spec/values.csv`, and the
+power figure from the power bench's log in that run. Open rows, with their
 reasons, are listed in `signoff/pending`.
 
-| row | figure | limit | run |
+| row | figure at tt | limit | status |
 |---|---|---|---|
-| RESULTS_TABLE |
+| gain_pos | 60.50 | 61.44 to 66.56 | missed, pending |
+| gain_neg | 60.50 | 61.44 to 66.56 | missed, pending |
+| nonlinearity | 1.28 % | at most 1 % | missed, pending |
+| offset (mean plus three sigma, 30 samples) | -17.5 ps | within 15 ps | missed, pending |
+| function_tt (ideal_errors) | 0 | 0 | met |
+| memory | 0.011 % | at most 1 % | met |
+| headroom at 1.08 V | 95.9 mV | at least 0 | met |
+| frame at 1.32 V (conversion_ns) | 44.9 ns | at most 50 ns | met |
+| jitter (estimate from .noise) | 0.513 ps | at most 0.5 ps (stretch) | missed, gates nothing |
+| analog power (power_mw waits for the flow) | 0.5925 mW | 0.9 mW in all | open, pending |
+| sync_recovery (own row) | 0 | 0 | met |
+| special_cases (own row) | 0 | 0 | met |
+
+At ss_cold and ff_hot the same run gave gain 57.4 and 60.9, nonlinearity 0.79%
+and 1.62%, frame 46.2 ns and 43.7 ns, headroom 90.9 mV and 99.0 mV, and memory
+0.011% and 0.019%. The model, the logic bench, the flow and the drawn core are
+not built yet, so their rows are open.
 
 ## Using it
 
