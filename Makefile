@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer convert test pytest signoff clean
+.PHONY: all sequencer convert test pytest signoff plots clean
 
 all: sequencer
 
@@ -28,6 +28,10 @@ signoff: sequencer
 	done
 
 test: pytest signoff
+
+# PLOTS, from the last signoff run
+plots:
+	$(PYTHON) doc/plot_transfer.py build/signoff/putax/spec/gain doc/transfer.png
 
 clean:
 	rm -rf build

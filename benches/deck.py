@@ -65,11 +65,25 @@ def input_edges(inputs_ps, first_frame=0):
     return times_a, times_b
 
 
-def core_deck(title, env, root, inputs_ps, extra=""):
-    """A deck of the core with its bias, running one frame per input."""
+def core_circuit(vdd, inputs_ps, extra=""):
+    """The core with its bias, loads and input drivers, one frame per input."""
+    times_a, times_b = input_edges(inputs_ps)
+    return f"""{DRIVER}
+VDD vdd 0 {{vdd}}
+VDRV vdrv 0 {{vdd}}
+IREF vdd iref 10u
+XBIAS iref vbn vcn vbc vdd 0 ta_bias
+XCORE ina inb pre ra rb vth fa fb vbn vcn vbc vdd 0 ta_core
+XLA fa 0 cparasitic c=10f
+XLB fb 0 cparasitic c=10f
+{extra}{step('ina', times_a, vdd)}{step('inb', times_b, vdd)}{precharge(len(inputs_ps), vdd)}\
+{driven('ina', 'ina')}{driven('inb', 'inb')}{driven('pre', 'pre')}"""
+
+
+def core_deck(title, env, root, inputs_ps):
+    """A transient deck of the core, measuring both comparators in every frame."""
     vdd = os.environ.get("SIGNOFF_VDD", "1.2")
     frames = len(inputs_ps)
-    times_a, times_b = input_edges(inputs_ps)
     measures = []
     for frame in range(frames):
         td = frame * FRAME_NS + PRECHARGE_NS + 1.0
@@ -80,15 +94,7 @@ def core_deck(title, env, root, inputs_ps, extra=""):
 .include {env['SIGNOFF_NETLIST']}
 .include {root}/cells/ta_core.spice
 .options method=gear reltol=1e-4
-{DRIVER}
-VDD vdd 0 {{vdd}}
-VDRV vdrv 0 {{vdd}}
-IREF vdd iref 10u
-XBIAS iref vbn vcn vbc vdd 0 ta_bias
-XCORE ina inb pre ra rb vth fa fb vbn vcn vbc vdd 0 ta_core
-XLA fa 0 cparasitic c=10f
-XLB fb 0 cparasitic c=10f
-{step('ina', times_a, vdd)}{step('inb', times_b, vdd)}{precharge(frames, vdd)}{driven('ina', 'ina')}{driven('inb', 'inb')}{driven('pre', 'pre')}{extra}
+{core_circuit(vdd, inputs_ps)}
 .control
 save v(fa) v(fb)
 tran 20p {frames * FRAME_NS}n

@@ -6,7 +6,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
-from benches.deck import DRIVER, driven, input_edges, precharge, run, step  # noqa: E402
+from benches.deck import core_circuit, run  # noqa: E402
 from putax.noise import (BOLTZMANN, NoiseError, band_power, difference_variance,  # noqa: E402
                          read_wrdata, window_variance)
 
@@ -71,22 +71,10 @@ def spectrum(env, name, vectors):
 # CORE: RAMP SLOPE, WINDOW AND NODE CAPACITANCE
 def core(env):
     vdd = env["vdd"]
-    times_a, times_b = input_edges([0.0])
     root = os.getcwd()
     deck = preamble("jitter, core at zero input", env) + f"""\
 .include {root}/cells/ta_core.spice
-{DRIVER}
-VDD vdd 0 {{vdd}}
-VDRV vdrv 0 {{vdd}}
-IREF vdd iref 10u
-XBIAS iref vbn vcn vbc vdd 0 ta_bias
-XCORE ina inb pre ra rb vth fa fb vbn vcn vbc vdd 0 ta_core
-XLA fa 0 cparasitic c=10f
-XLB fb 0 cparasitic c=10f
-IPA 0 ra dc 0 ac 1
-IPB 0 rb dc 0 ac 0
-{step('ina', times_a, vdd)}{step('inb', times_b, vdd)}{precharge(1, vdd)}\
-{driven('ina', 'ina')}{driven('inb', 'inb')}{driven('pre', 'pre')}
+{core_circuit(vdd, [0.0], extra="IPA 0 ra dc 0 ac 1" + chr(10) + "IPB 0 rb dc 0 ac 0" + chr(10))}
 .control
 * node capacitance in precharge, one node driven at a time
 ac lin 1 {PROBE_HZ} {PROBE_HZ}

@@ -15,6 +15,7 @@ XBPRE PRE PREI VDD VSS ta_buf
 XBTA FA TOUTA VDD VSS ta_buf
 XBTB FB TOUTB VDD VSS ta_buf
 XBWIN WINI WINA VDD VSS ta_buf
+* WINB drives a buffer of its own only so that both latch outputs carry the same load
 XBWINB WINB WINBO VDD VSS ta_buf
 
 * ESTIMATED WIRE LOADS

@@ -6,7 +6,7 @@ XCOMPA RA VTH FA VBC VDD VSS ta_comp
 XCOMPB RB VTH FB VBC VDD VSS ta_comp
 
 * ESTIMATED WIRE LOADS
-* From the planned floorplan, on Metal2 and Metal3 at about 0.1 fF/um. They go
+* Estimated from the wire lengths expected in the drawn core at about 0.1 fF/um. They go
 * once the core is drawn and extracted.
 XWX1 X1 VSS cparasitic c=25f ; 64 drains across the array
 XWX2A X2A VSS cparasitic c=8f ; centre unit to the steering block

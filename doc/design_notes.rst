@@ -157,6 +157,12 @@ hand-overs at X1 bend the transfer below about 50 ps. Attempts, each at tt:
    function_tt 2 at tt, because the dump twin now lagged further behind the
    ramp cascodes. Reverted.
 
+7. The dump twin's path sized with the ramp cascodes' path (GA1, GB1 and GD1
+   at 6u/9u, ND1 k=5): the bend below 50 ps goes (sweep: inl_pct 1.02, offset
+   0.8 ps), but the gain bench gives gain 60.65 and inl_pct 1.52, now set by a
+   compression above 130 ps where the leading cascode's output conductance
+   grows as its drain falls. Not kept, because the official figure is worse.
+
 What is left to try: smaller cascodes from a lower unit Vov (a lower X lets VCN
 fall, so the cascodes can run denser and switch faster), which shortens both T0
 and the X1 excursion at the second edge.

@@ -65,6 +65,11 @@ reasons, are listed in `signoff/pending`.
 | sync_recovery (own row) | 0 | 0 | met |
 | special_cases (own row) | 0 | 0 | met |
 
+![Transfer and residuals at three corners](doc/transfer.png)
+
+The plot is drawn by `doc/plot_transfer.py` (`make plots`) from the gain bench
+logs of that run. The dashed lines on the right are 1% of full scale.
+
 At ss_cold and ff_hot the same run gave gain 57.4 and 60.9, nonlinearity 0.79%
 and 1.62%, frame 46.2 ns and 43.7 ns, headroom 90.9 mV and 99.0 mV, and memory
 0.011% and 0.019%. The model, the logic bench, the flow and the drawn core are
