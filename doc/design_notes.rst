@@ -30,6 +30,13 @@ Departures from the plan
 - **Comparator inputs of 10 um2, not 20 um2.** 20 um2 inputs in weak inversion
   load the ramp node with 110 fF. 10 um2 gives about 55 fF and an estimated
   7.4 ps three-sigma pair offset, still inside the offset budget.
+- **Cascode gate edges of about 70 ps, not 20 ps.** A hand deck of the
+  steering block at tt with an ideal VCN gives 70 ps (10 to 90%) at the IB1
+  cascode gates, which carry about 100 fF each. The steering logic keeps T0
+  longer than these edges, and the gain and nonlinearity rows carry what is
+  left.
+- **Bias current 56 uA, not 30 uA,** for the level shift in the reference loop
+  and the VCN follower.
 - **conversion_ns counts 6 ns after the trailing comparator** for the
   synchroniser, the register at cycle 24 and the end of the frame (case C2).
 - **SYNC input.** A rising SYNC restarts the frame on the third CLK edge after
@@ -106,6 +113,24 @@ Co-simulation
 - With ``tran 20p`` the whole-circuit run stopped at a clock breakpoint
   ("timestep too small"); ``tran 200p`` with extra PWL corners after each input
   edge runs cleanly, and the benches check the final time reached.
+
+Known limits of the first cut
+-----------------------------
+
+These were seen in block runs and left for the next round.
+
+- The VCN follower is back within 0.51 mV (tt) and 0.88 mV (ff_hot) 20 ns
+  after the cascode gates are switched, against the 0.5 mV aimed for.
+- The VCN replica is off by up to 18 mV at ss, -40 C, 1.32 V. It only raises
+  the unit drains, and the headroom holds.
+- IB1/IB2 is 0.1 to 0.5% high in the bias block's own bench, because X1 sits
+  20 to 26 mV above X2A and X2B (the IB1 cascode has 3 um fingers, the IB2
+  cascode one 0.75 um finger).
+- VBN and VCN settle to 1 mV in 0.9 to 1.8 us from power-up. The benches start
+  from an operating point, so no bench shows this.
+- The system bench sees the A-to-B interval at the IP pins up to 1.1 ps longer
+  than at its sources (ss_cold), from the IP's kickback into the bench
+  drivers. It is printed and does not fail the bench.
 
 Limits still missed
 -------------------
