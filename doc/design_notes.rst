@@ -117,7 +117,9 @@ Co-simulation
 Known limits of the first cut
 -----------------------------
 
-These were seen in block runs and left for the next round.
+These were seen in the block benches of the bias and of the whole-circuit
+benches (hand decks at tt, ss_cold and ff_hot, kept outside the repository),
+and were left for the next round.
 
 - The VCN follower is back within 0.51 mV (tt) and 0.88 mV (ff_hot) 20 ns
   after the cascode gates are switched, against the 0.5 mV aimed for.
@@ -144,11 +146,11 @@ bench drivers), 1.73 ps after the edge capture, 2.06 ps after NA1 and 2.78 ps
 at the cascode gates. With about 2.3 ps from the IB2 units and 2.5 ps from the
 comparators this adds up to the 5.5 ps sigma seen. Attempts, offset bench:
 
-#. Master-slave edge flip-flops, 4 uA units, 20 um2 comparator inputs:
+1. Master-slave edge flip-flops, 4 uA units, 20 um2 comparator inputs:
    -31.2 to 33.9 ps (sigma 10.8 ps).
-#. Two-gate edge capture, 5 uA units, 10 um2 comparator inputs: -17.8 ps
+2. Two-gate edge capture, 5 uA units, 10 um2 comparator inputs: -17.8 ps
    (sigma 5.67 ps).
-#. Bench drivers of 6u/9u so that they add less of their own mismatch:
+3. Bench drivers of 6u/9u so that they add less of their own mismatch:
    -17.5 ps (sigma 5.52 ps). Gating gates sized up further gave -16.7 ps
    (sigma 5.18 ps) but broke the linearity (gain attempt 6), so that was not
    kept.
@@ -162,14 +164,14 @@ Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 The shared phase costs gain through the cascodes' output conductance, and the
 hand-overs at X1 bend the transfer below about 50 ps. Attempts, each at tt:
 
-#. Dump twin three gates after the ramp cascode, master-slave flip-flops
+1. Dump twin three gates after the ramp cascode, master-slave flip-flops
    (gain bench): gain 60.80 on both signs, inl_pct 1.84, offset 7.4 ps.
-#. Two-gate edge capture, dump twin one NAND after NA1 and NB1, cascodes of
+2. Two-gate edge capture, dump twin one NAND after NA1 and NB1, cascodes of
    w=48u (gain bench, 4 uA bias): gain 48.9, inl_pct 6.3. T0 became shorter
    than the cascode gate edges, so the shared phase was a runt.
-#. Same, with the dump twin's NAND sized up and 5 uA units (gain bench):
+3. Same, with the dump twin's NAND sized up and 5 uA units (gain bench):
    gain_pos 60.42, gain_neg 60.46, inl_pct 1.47, offset -3.9 ps.
-#. T0 longer by two and four inverters (sweeps): gain 58.0 and 55.6, inl_pct
+4. T0 longer by two and four inverters (sweeps): gain 58.0 and 55.6, inl_pct
    1.69 and 1.59. Longer T0 loses gain as gds T0/C predicts and barely helps
    linearity, so the bend at small inputs does not come from T0.
 
