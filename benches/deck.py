@@ -7,12 +7,7 @@ EDGE_NS = 10.0
 PRECHARGE_NS = 6.0
 RISE_PS = 30.0
 
-DRIVER = """
-.subckt drv_inv A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=6u l=0.13u
-XP Y A VDD VDD sg13_lv_pmos w=9u l=0.13u
-.ends drv_inv
-"""
+FIXTURE = os.path.join(os.getcwd(), "benches", "core_fixture.spice")
 
 
 def environment():
@@ -34,12 +29,6 @@ def step(name, times_ns, vdd, rise_ps=RISE_PS):
         points.append(f"{time + 20.0:.6f}n {vdd}")
         points.append(f"{time + 20.0 + rise_ps / 1000.0:.6f}n 0")
     return f"V{name} {name}_src 0 PWL({' '.join(points)})\n"
-
-
-def driven(name, node, vdd_node="vdrv"):
-    """Two inverters between an ideal source and the IP pin, so the pin sees a real edge."""
-    return (f"X{name}1 {name}_src {name}_mid {vdd_node} 0 drv_inv\n"
-            f"X{name}2 {name}_mid {node} {vdd_node} 0 drv_inv\n")
 
 
 def precharge(frames, vdd):
@@ -68,16 +57,8 @@ def input_edges(inputs_ps, first_frame=0):
 def core_circuit(vdd, inputs_ps, extra=""):
     """The core with its bias, loads and input drivers, one frame per input."""
     times_a, times_b = input_edges(inputs_ps)
-    return f"""{DRIVER}
-VDD vdd 0 {{vdd}}
-VDRV vdrv 0 {{vdd}}
-IREF vdd iref 10u
-XBIAS iref vbn vcn vbc vdd 0 ta_bias
-XCORE ina inb pre ra rb vth fa fb vbn vcn vbc vdd 0 ta_core
-XLA fa 0 cparasitic c=10f
-XLB fb 0 cparasitic c=10f
-{extra}{step('ina', times_a, vdd)}{step('inb', times_b, vdd)}{precharge(len(inputs_ps), vdd)}\
-{driven('ina', 'ina')}{driven('inb', 'inb')}{driven('pre', 'pre')}"""
+    return f""".include {FIXTURE}
+{extra}{step('ina', times_a, vdd)}{step('inb', times_b, vdd)}{precharge(len(inputs_ps), vdd)}"""
 
 
 def core_deck(title, env, root, inputs_ps):
@@ -89,14 +70,16 @@ def core_deck(title, env, root, inputs_ps):
         td = frame * FRAME_NS + PRECHARGE_NS + 1.0
         measures.append(f"meas tran fa_{frame} when v(fa)={float(vdd) / 2} rise=1 td={td}n")
         measures.append(f"meas tran fb_{frame} when v(fb)={float(vdd) / 2} rise=1 td={td}n")
+        pins = frame * FRAME_NS + PRECHARGE_NS
+        measures.append(f"meas tran ina_{frame} when v(ina)={float(vdd) / 2} rise=1 td={pins}n")
+        measures.append(f"meas tran inb_{frame} when v(inb)={float(vdd) / 2} rise=1 td={pins}n")
     return f"""{title}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.include {root}/cells/ta_core.spice
 .options method=gear reltol=1e-4
 {core_circuit(vdd, inputs_ps)}
 .control
-save v(fa) v(fb)
+save v(fa) v(fb) v(ina) v(inb)
 tran 20p {frames * FRAME_NS}n
 {chr(10).join(measures)}
 .endc

@@ -1,30 +1,12 @@
 headroom: leading ramp node against the threshold after a 200 ps input
-.include $ROOT/cells/ta_core.spice
+.include $ROOT/benches/core_fixture.spice
 .options method=gear reltol=1e-4
 
-.subckt drv_inv A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=6u l=0.13u
-XP Y A VDD VDD sg13_lv_pmos w=9u l=0.13u
-.ends drv_inv
-
-VDD vdd 0 {vdd}
-VDRV vdrv 0 {vdd}
-IREF vdd iref 10u
-XBIAS iref vbn vcn vbc vdd 0 ta_bias
-XCORE ina inb pre ra rb vth fa fb vbn vcn vbc vdd 0 ta_core
-XLA fa 0 cparasitic c=10f
-XLB fb 0 cparasitic c=10f
 
 * A leads by 200 ps, centred on 10 ns; the second frame is measured
 VINA ina_src 0 PULSE(0 {vdd} 9.885n 30p 30p 20n 50n)
 VINB inb_src 0 PULSE(0 {vdd} 10.085n 30p 30p 20n 50n)
 VPRE pre_src 0 PULSE({vdd} 0 5.985n 30p 30p 43.97n 50n)
-XINA1 ina_src ina_mid vdrv 0 drv_inv
-XINA2 ina_mid ina vdrv 0 drv_inv
-XINB1 inb_src inb_mid vdrv 0 drv_inv
-XINB2 inb_mid inb vdrv 0 drv_inv
-XPRE1 pre_src pre_mid vdrv 0 drv_inv
-XPRE2 pre_mid pre vdrv 0 drv_inv
 
 .control
 save v(ra) v(vth) v(fa) v(xcore.xsteer.ab)

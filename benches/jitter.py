@@ -40,7 +40,14 @@ def simulate(name, deck, env):
     path = os.path.join(env["SIGNOFF_DIR"], f"jitter_{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    return run(path)
+    log = run(path)
+
+    # ngspice in batch mode can go on after an analysis fails, so its own
+    # notes of an abort are failures here too.
+    for line in log.splitlines():
+        if "aborted" in line or "without convergence" in line or "too small" in line:
+            raise SystemExit(f"{name}: {line.strip()}")
+    return log
 
 
 def scalars(log, names):
@@ -71,9 +78,7 @@ def spectrum(env, name, vectors):
 # CORE: RAMP SLOPE, WINDOW AND NODE CAPACITANCE
 def core(env):
     vdd = env["vdd"]
-    root = os.getcwd()
     deck = preamble("jitter, core at zero input", env) + f"""\
-.include {root}/cells/ta_core.spice
 {core_circuit(vdd, [0.0], extra="IPA 0 ra dc 0 ac 1" + chr(10) + "IPB 0 rb dc 0 ac 0" + chr(10))}
 .control
 * node capacitance in precharge, one node driven at a time
@@ -117,56 +122,57 @@ print slope_a slope_b
     return values
 
 
-# SINKS: IB1 AND BOTH IB2 PATHS
+# SINKS AND SWITCHES AT TWO STATIC STATES
 def sinks(env):
     vdd = env["vdd"]
-    deck = preamble("jitter, unit sinks with their cascodes", env) + f"""\
+    fast = round(vdd - 0.15, 6)
+    cross = round(2 * vdd / 3, 6)
+    deck = preamble("jitter, ramp core sinks and switches at static gate levels", env) + f"""\
 VDD vdd 0 {{vdd}}
-VCROSS vcross 0 {{2 * vdd / 3}}
-VFAST vfast 0 {{vdd - 0.15}}
 IREF vdd iref dc 10u ac 1
 XBIAS iref vbn vcn vbc vdd 0 ta_bias
-XSINK x1 x2a x2b vbn 0 ta_sinks
-XWX1 x1 0 cparasitic c=25f
-XWX2A x2a 0 cparasitic c=8f
-XWX2B x2b 0 cparasitic c=8f
+XRC ra rb vth fa fb vdd ga1 gb1 gd1 ga2 na2 gb2 nb2 vbn vcn vbc vdd 0 ta_rampcore
+IVTH 0 vth dc 0 ac 0
 
-* IB1 STEERED TO RA
-XSA1 vdd 0 ca1 vcn vdd 0 steer_switch wt=10u
-XSB1 0 vdd cb1 vcn vdd 0 steer_switch wt=10u
-XSD1 0 vdd cd1 vcn vdd 0 steer_switch wt=10u
-XCA1 d1 ca1 x1 0 sg13_lv_nmos w=48u l=0.13u ng=16
-XCB1 vdd cb1 x1 0 sg13_lv_nmos w=48u l=0.13u ng=16
-XCD1 vdd cd1 x1 0 sg13_lv_nmos w=48u l=0.13u ng=16
-VS1 vfast d1 0
-
-* IB2 PATHS AT THE CROSSING
-XSA2 vdd 0 ca2 vcn vdd 0 steer_switch wt=0.6u
-XSB2 vdd 0 cb2 vcn vdd 0 steer_switch wt=0.6u
-XSDA2 0 vdd cda2 vcn vdd 0 steer_switch wt=0.6u
-XSDB2 0 vdd cdb2 vcn vdd 0 steer_switch wt=0.6u
-XCA2 da ca2 x2a 0 sg13_lv_nmos w=0.75u l=0.13u
-XCB2 db cb2 x2b 0 sg13_lv_nmos w=0.75u l=0.13u
-XCDA2 vdd cda2 x2a 0 sg13_lv_nmos w=0.75u l=0.13u
-XCDB2 vdd cdb2 x2b 0 sg13_lv_nmos w=0.75u l=0.13u
-VSA vcross da 0
-VSB vcross db 0
+* IB1 TO RA, BOTH IB2 TO THEIR DUMPS
+VGA1 ga1 0 {vdd}
+VGB1 gb1 0 0
+VGD1 gd1 0 0
+VGA2 ga2 0 0
+VNA2 na2 0 {vdd}
+VGB2 gb2 0 0
+VNB2 nb2 0 {vdd}
+VHOLDA holda 0 {fast}
+VHOLDB holdb 0 {vdd}
 
 * CURRENT SENSES, 1 V PER A
-H1 n1 0 VS1 1
+VSA holda ra 0
+VSB holdb rb 0
 HA na 0 VSA 1
 HB nb 0 VSB 1
 HDA nd ndb VSA 1
 HDB ndb 0 VSB -1
 .control
 op
-let ib1 = i(vs1)
-let ib2_a = i(vsa)
-let ib2_b = i(vsb)
-print ib1 ib2_a ib2_b
-noise v(n1) iref {SWEEP}
+let ib1 = i(vsa)
+print ib1
+noise v(na) iref {SWEEP}
 setplot previous
 wrdata jitter_ib1.txt onoise_spectrum
+
+* BOTH IB2 TO RA AND RB AT THE CROSSING, IB1 TO ITS DUMP
+alter vga1 dc=0
+alter vgd1 dc={vdd}
+alter vga2 dc={vdd}
+alter vna2 dc=0
+alter vgb2 dc={vdd}
+alter vnb2 dc=0
+alter vholda dc={cross}
+alter vholdb dc={cross}
+op
+let ib2_a = i(vsa)
+let ib2_b = i(vsb)
+print ib2_a ib2_b
 noise v(na) iref {SWEEP}
 setplot previous
 wrdata jitter_ib2_a.txt onoise_spectrum
@@ -176,64 +182,61 @@ wrdata jitter_ib2_b.txt onoise_spectrum
 noise v(nd) iref {SWEEP}
 setplot previous
 wrdata jitter_ib2_diff.txt onoise_spectrum
+
+* VTH DIVIDER NOISE AND ITS OWN IMPEDANCE
+noise v(vth) iref {SWEEP}
+setplot previous
+wrdata jitter_vth.txt onoise_spectrum
+alter ivth acmag=1
+ac lin 1 {WHITE_CHECK_HZ} {WHITE_CHECK_HZ}
+let divider_ohms = real(v(vth))
+print divider_ohms
 .endc
 .end
 """
     log = simulate("sinks", deck, env)
-    return scalars(log, ["ib1", "ib2_a", "ib2_b"])
+    values = scalars(log, ["ib1", "ib2_a", "ib2_b", "divider_ohms"])
+    for node in "ab":
+        ratio = values["ib1"] / values[f"ib2_{node}"] if values[f"ib2_{node}"] > 0 else 0.0
+        if not 0.9 * GAIN < ratio < 1.1 * GAIN:
+            raise SystemExit(f"IB1 over IB2{node} is {ratio:.2f}, so the gate levels did not set the "
+                             "intended operating points")
+    if not values["divider_ohms"] > 0:
+        raise SystemExit("VTH divider: no resistive part in its impedance")
+    return values
 
 
-# COMPARATOR AT ITS TRIP POINT AND THE THRESHOLD DIVIDER
+# COMPARATOR A AT ITS TRIP POINT IN THE CORE
+# The core rests in precharge, where its latches have a defined state, while RA
+# is driven and VTH is held so that the divider noise is not counted twice.
 def comparator(env):
     vdd = env["vdd"]
     vth = 2 * vdd / 3
-    deck = preamble("jitter, comparator at its trip point and VTH divider", env) + f"""\
-VDD vdd 0 dc {{vdd}} ac 1
-IREF vdd iref 10u
-XBIAS iref vbn vcn vbc vdd 0 ta_bias
-VRAMP ramp 0 dc {vth} ac 1
-VTH vth 0 {{2 * vdd / 3}}
-XCOMP ramp vth out vbc vdd 0 ta_comp
-XFAN out outn vdd 0 steer_inv wn=0.74u wp=1.12u
-XOV out 0 ovn vdd 0 steer_nor2
-XWF out 0 cparasitic c=6f
-
-* DIVIDER
-VDIV vdd vddr 0
-VRA ra 0 {{vdd}}
-XRAMP ra ra divider vddr 0 ta_ramp
-XWVTH divider 0 cparasitic c=20f
+    holds = f"VRAMP ra 0 dc {vth} ac 1\nVTHX vth 0 {vth}\n"
+    deck = preamble("jitter, comparator at its trip point", env) + f"""\
+{core_circuit(vdd, [0.0], extra=holds)}
 .control
 dc vramp {vth - 0.05} {vth + 0.05} 0.5m
-meas dc coarse when v(out)={vdd / 2} fall=1
+meas dc coarse when v(fa)={vdd / 2} fall=1
 let low = coarse - 1m
 let high = coarse + 1m
 dc vramp $&low $&high 2u
-meas dc trip when v(out)={vdd / 2} fall=1
+meas dc trip when v(fa)={vdd / 2} fall=1
 alter vramp dc=$&trip
 op
-let trip_ramp = v(ramp)
-let trip_out = v(out)
-let divider_top = v(vdd) - v(divider)
-let divider_bottom = v(divider)
-let divider_current = i(vdiv)
-print trip_ramp trip_out divider_top divider_bottom divider_current
-noise v(out) vramp {SWEEP}
+let trip_ramp = v(ra)
+let trip_out = v(fa)
+print trip_ramp trip_out
+noise v(fa) vramp {SWEEP}
 setplot previous
 wrdata jitter_comp.txt onoise_spectrum inoise_spectrum
-noise v(divider) vdd {SWEEP}
-setplot previous
-wrdata jitter_vth.txt onoise_spectrum
 .endc
 .end
 """
     log = simulate("comparator", deck, env)
-    values = scalars(log, ["trip_ramp", "trip_out", "divider_top", "divider_bottom", "divider_current"])
-    if not values["divider_current"] > 0:
-        raise SystemExit("VTH divider carries no current")
+    values = scalars(log, ["trip_ramp", "trip_out"])
     if abs(values["trip_out"] - vdd / 2) > 0.2 * vdd:
-        raise SystemExit(f"comparator not at its trip point: OUT at {values['trip_out']:.3f} V")
-    return values
+        raise SystemExit(f"comparator not at its trip point: FA at {values['trip_out']:.3f} V")
 
 
 def density_at(freq, density, target):
@@ -252,7 +255,7 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         core_job = pool.submit(core, env)
         sinks_values = sinks(env)
-        comp_values = comparator(env)
+        comparator(env)
         core_values = core_job.result()
 
     kt = BOLTZMANN * core_values["kelvin"]
@@ -306,12 +309,10 @@ def main():
 
     # VTH is shared, so only its change between the two crossings counts
     freq, (threshold,) = spectrum(env, "vth", 1)
-    top = comp_values["divider_top"] / comp_values["divider_current"]
-    bottom = comp_values["divider_bottom"] / comp_values["divider_current"]
-    thermal = 4 * kt * top * bottom / (top + bottom)
+    thermal = 4 * kt * sinks_values["divider_ohms"]
     rppd_ratio = density_at(freq, threshold, WHITE_CHECK_HZ) / thermal
     if not 0.5 < rppd_ratio < 2.0:
-        raise SystemExit(f"VTH divider noise is {rppd_ratio:.3f} of 4kTR, "
+        raise SystemExit(f"VTH divider noise is {rppd_ratio:.3f} of 4kT Re(Z), "
                          "so the rppd noise model is not trusted")
     contributions.append(("vth", math.sqrt(difference_variance(freq, threshold, full_scale_output)), "b"))
 
@@ -325,7 +326,7 @@ def main():
           f"at the crossing, IB2 {ib2['a'] * 1e6:.2f} uA, IB1 {sinks_values['ib1'] * 1e6:.1f} uA")
     print(f"# IB2 units over the zero-input window, IB1 over {IB1_WINDOW * 1e9:.1f} ns, and VTH and the "
           f"shared bias only as their change over the {full_scale_output * 1e9:.1f} ns full-scale output")
-    print(f"# rppd divider noise at {WHITE_CHECK_HZ / 1e3:.0f} kHz is {rppd_ratio:.2f} of 4kTR")
+    print(f"# rppd divider noise at {WHITE_CHECK_HZ / 1e3:.0f} kHz is {rppd_ratio:.2f} of 4kT Re(Z)")
     for name, volts, _ in contributions:
         print(f"{name}_mv = {volts * 1e3:.4f}")
     print(f"total_mv = {output_jitter * mean_slope * 1e3:.4f}")

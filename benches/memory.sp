@@ -1,19 +1,7 @@
 memory: 100 ps after a zero input and after a full-scale input
-.include $ROOT/cells/ta_core.spice
+.include $ROOT/benches/core_fixture.spice
 .options method=gear reltol=1e-4
 
-.subckt drv_inv A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=6u l=0.13u
-XP Y A VDD VDD sg13_lv_pmos w=9u l=0.13u
-.ends drv_inv
-
-VDD vdd 0 {vdd}
-VDRV vdrv 0 {vdd}
-IREF vdd iref 10u
-XBIAS iref vbn vcn vbc vdd 0 ta_bias
-XCORE ina inb pre ra rb vth fa fb vbn vcn vbc vdd 0 ta_core
-XLA fa 0 cparasitic c=10f
-XLB fb 0 cparasitic c=10f
 
 * inputs of 0, 100, 200 and 100 ps, A leading, centred on 10 ns into each frame
 VINA ina_src 0 PWL(0 0 9.985n 0 10.015n {vdd} 30n {vdd} 30.03n 0
@@ -25,12 +13,6 @@ VINB inb_src 0 PWL(0 0 9.985n 0 10.015n {vdd} 30n {vdd} 30.03n 0
 + 110.085n 0 110.115n {vdd} 130n {vdd} 130.03n 0
 + 160.035n 0 160.065n {vdd} 180n {vdd} 180.03n 0)
 VPRE pre_src 0 PULSE({vdd} 0 5.985n 30p 30p 43.97n 50n)
-XINA1 ina_src ina_mid vdrv 0 drv_inv
-XINA2 ina_mid ina vdrv 0 drv_inv
-XINB1 inb_src inb_mid vdrv 0 drv_inv
-XINB2 inb_mid inb vdrv 0 drv_inv
-XPRE1 pre_src pre_mid vdrv 0 drv_inv
-XPRE2 pre_mid pre vdrv 0 drv_inv
 
 .control
 save v(fa) v(fb)

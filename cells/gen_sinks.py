@@ -3,7 +3,7 @@
 import sys
 
 ROWS, COLUMNS = 6, 11
-UNIT = "w=3.5u l=10u"
+UNIT = "w=8u l=10u"
 CENTRE = {(2, 5): "A", (3, 5): "B"}
 
 
@@ -45,9 +45,9 @@ def netlist(grid):
             if letter == "D":
                 name, drain, gate, note = f"XMD{count['D']}", "VSS", "VSS", "dummy, off, a unit's size for matching at the array edge"
             elif letter in "AB":
-                name, drain, gate, note = f"XM2{letter}", f"X2{letter}", "VBN", f"IB2{letter.lower()} unit, 5 uA, 35 um2 at Vov 0.3 V for offset"
+                name, drain, gate, note = f"XM2{letter}", f"X2{letter}", "VBN", f"IB2{letter.lower()} unit, 5 uA, 80 um2 at Vov 0.2 V for offset and a low drain"
             else:
-                name, drain, gate, note = f"XM1G{letter}U{count[letter]}", "X1", "VBN", f"IB1 group {letter}, 5 uA, 35 um2 at Vov 0.3 V for ratio accuracy"
+                name, drain, gate, note = f"XM1G{letter}U{count[letter]}", "X1", "VBN", f"IB1 group {letter}, 5 uA, 80 um2 at Vov 0.2 V for ratio accuracy and a low drain"
             lines.append(f"{name} {drain} {gate} VSS VSS sg13_lv_nmos {UNIT} ; {note}")
         lines.append("")
     lines.append(".ends")

@@ -3,41 +3,40 @@
 * REFERENCE MIRROR
 * The diode loop closes through a level shift so that the reference drain can
 * follow the unit drain target above VBN at ff_hot.
-XMREF1 xref vbr VSS VSS sg13_lv_nmos w=3.5u l=10u ; unit, two give 5 uA each from IREF
-XMREF2 xref vbr VSS VSS sg13_lv_nmos w=3.5u l=10u ; unit
+XMREF1 xref vbr VSS VSS sg13_lv_nmos w=7.2u l=10u ; 10% narrower than a unit, so the units run near 5.5 uA for frame margin at ss_cold
+XMREF2 xref vbr VSS VSS sg13_lv_nmos w=7.2u l=10u ; as XMREF1
 XMRC IREF VCR xref VSS sg13_lv_nmos w=10u l=1u ; holds xref near the unit drain target
 XMSF VDD IREF vbr VSS sg13_lv_nmos w=10u l=1u ; level shift, about 0.3 V
-XMSK vbr vbr VSS VSS sg13_lv_nmos w=3.5u l=10u ; unit, follower load
+XMSK vbr vbr VSS VSS sg13_lv_nmos w=8u l=10u ; unit, follower load
 XCREF VSS IREF VSS VSS sg13_lv_nmos w=10u l=10u ; dominant pole of the reference loop
 XRVBN vbr VBN VSS rppd w=1u l=4u b=0 ; about 1 kOhm, isolates the array gate line
 
 * PMOS BIAS
-XMN0 vbp VBN VSS VSS sg13_lv_nmos w=3.5u l=10u ; unit
-XMP0 vbp vbp VDD VDD sg13_lv_pmos w=5u l=1u ; 5 uA
-XMP1 vrep vbp VDD VDD sg13_lv_pmos w=10u l=1u ; cascode replica and follower replica, 5 uA each
-XMP2 VCR vbp VDD VDD sg13_lv_pmos w=5u l=1u ; 5 uA
-XMP3 VBC vbp VDD VDD sg13_lv_pmos w=10u l=1u ; 10 uA
+XMN0 vbp VBN VSS VSS sg13_lv_nmos w=8u l=10u ; unit
+XMP0 vbp vbp VDD VDD sg13_lv_pmos w=5u l=1u ; one unit current
+XMP1 vrep vbp VDD VDD sg13_lv_pmos w=10u l=1u ; cascode replica and follower replica, a unit current each
+XMP2 VCR vbp VDD VDD sg13_lv_pmos w=5u l=1u ; one unit current
+XMP3 VBC vbp VDD VDD sg13_lv_pmos w=10u l=1u ; two unit currents for the comparator tails
 
 * CASCODE GATE REPLICA
-* The unit drain target is a triode device in series with a poly resistor, so
-* it drops at ss_cold where the cascode needs the most gate voltage.
-XMCR vrep vrep ydrain VSS sg13_lv_nmos w=0.75u l=0.13u ; IB2 cascode at 5 uA
+* The unit drain target is a poly resistor drop, two unit currents into 32 kOhm,
+* so it stays near 0.35 V at every corner while the unit Vov moves.
+XMCR vrep vrep ydrain VSS sg13_lv_nmos w=0.75u l=0.13u ; IB1 cascode density at one unit current
 XMRR VCR VCR ydrain VSS sg13_lv_nmos w=10u l=1u ; half the density of XMRC
-XMY ymid vrep VSS VSS sg13_lv_nmos w=1.25u l=10u ; triode, 10 uA
-XRY ydrain ymid VSS rppd w=0.5u l=16u b=0 ; about 8 kOhm
+XRY ydrain VSS VSS rppd w=0.5u l=61u b=0 ; 32 kOhm, sets the unit drain target
 XCY VSS ydrain VSS VSS sg13_lv_nmos w=10u l=10u ; filter
 XCR VSS vrep VSS VSS sg13_lv_nmos w=10u l=10u ; filter
 
 * VCN FOLLOWER
 * Flipped voltage follower. XMFR shifts the replica down by the same source-gate
 * drop that XMF1 adds back. XMF1 is short on purpose, its output conductance damps
-* the loop so that VCN settles within a frame after the cascode gates are switched.
+* the loop so that VCN settles within a frame after the IB2 cascode gates are switched.
 XMFR vin vin vrep VDD sg13_lv_pmos w=4u l=0.13u ; replica of XMF1
-XMNR vin VBN VSS VSS sg13_lv_nmos w=3.5u l=10u ; unit
+XMNR vin VBN VSS VSS sg13_lv_nmos w=8u l=10u ; unit
 XMF1 fy vin VCN VDD sg13_lv_pmos w=4u l=0.13u ; sense
-XMNF fy VBN VSS VSS sg13_lv_nmos w=3.5u l=10u ; unit
+XMNF fy VBN VSS VSS sg13_lv_nmos w=8u l=10u ; unit
 XMF2 VCN fy VDD VDD sg13_lv_pmos w=4u l=0.3u ; shunt, 10 uA with room left at 1.08 V
-XMNB VCN VBN VSS VSS sg13_lv_nmos w=3.5u l=10u ; unit, bleed
+XMNB VCN VBN VSS VSS sg13_lv_nmos w=8u l=10u ; unit, bleed
 
 * COMPARATOR TAIL BIAS
 XMBC VBC VBC VSS VSS sg13_lv_nmos w=2u l=1u ; half of the comparator tail

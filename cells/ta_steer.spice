@@ -49,20 +49,9 @@ XQ GON QN Q VDD VSS steer_nand2 k=6
 XQN Q PREN QN VDD VSS steer_nand2 k=1
 .ends steer_edge
 
-* CASCODE GATE SWITCH
-* The cascode source stays on its unit drain and only the gate moves, between
-* VCN and VSS, so the low node never floats between frames.
-.subckt steer_switch G GN CG VCN VDD VSS wt=4u
-XTN VCN G CG VSS sg13_lv_nmos w={wt/2} l=0.13u ; helps the PMOS near VCN only a little
-XTP VCN GN CG VDD sg13_lv_pmos w={wt} l=0.13u ; sets the rising edge into the cascode gate
-XPD CG GN VSS VSS sg13_lv_nmos w={wt/2} l=0.13u ; pull-down matched to the rising edge
-.ends steer_switch
-
-.subckt ta_steer INA INB PRE FA FB RA RB X1 X2A X2B VCN VDD VSS
+.subckt ta_steer INA INB PRE FA FB PREN GA1 GB1 GD1 GA2 NA2 GB2 NB2 VDD VSS
 * PRECHARGE
 XPREN PRE PREN VDD VSS steer_inv wn=1.48u wp=2.24u
-XPCA RA PREN VDD VDD sg13_lv_pmos w=2u l=0.13u ; about 1 kOhm, 0.3 ns time constant on the ramp node
-XPCB RB PREN VDD VDD sg13_lv_pmos w=2u l=0.13u ; about 1 kOhm, 0.3 ns time constant on the ramp node
 
 * EDGE CAPTURE
 XEA INA PREN EA EAN VDD VSS steer_edge
@@ -70,8 +59,10 @@ XEB INB PREN EB EBN VDD VSS steer_edge
 
 * COMMON SWITCH-OVER AB, T0 AFTER THE SECOND EDGE
 XAB0 EA EB AB0 VDD VSS steer_nand2 k=2
-XAB1 AB0 AB1 VDD VSS steer_inv wn=1.48u wp=2.24u
-XAB2 AB1 ABN VDD VSS steer_inv wn=2.96u wp=4.48u
+XAB1 AB0 AB1A VDD VSS steer_inv wn=4u wp=6u ; two more inverters keep the shared phase longer than the top switch edges at ss_cold
+XAB1B AB1A AB1B VDD VSS steer_inv wn=4u wp=6u
+XAB1C AB1B AB1 VDD VSS steer_inv wn=4u wp=6u
+XAB2 AB1 ABN VDD VSS steer_inv wn=12u wp=18u
 XAB3 ABN AB VDD VSS steer_inv wn=0.74u wp=1.12u
 
 * OVER-RANGE AND COMPARATOR TERMS
@@ -80,17 +71,14 @@ XFAN FA FAN VDD VSS steer_inv wn=0.74u wp=1.12u
 XFBN FB FBN VDD VSS steer_inv wn=0.74u wp=1.12u
 
 * IB1 GATING
-* The dump twin lets go three gates after a ramp cascode takes over, so the
-* hand-over at the leading edge makes before it breaks and X1 never collapses.
-XNA1 EA ABN OVN NA1 VDD VSS steer_nand3 k=3
-XNB1 EB ABN OVN NB1 VDD VSS steer_nand3 k=3
-XGA1 NA1 GA1 VDD VSS steer_inv wn=2.96u wp=4.48u
-XGB1 NB1 GB1 VDD VSS steer_inv wn=2.96u wp=4.48u
-XGNA1 GA1 GNA1 VDD VSS steer_inv wn=6u wp=9u
-XGNB1 GB1 GNB1 VDD VSS steer_inv wn=6u wp=9u
-XND1 NA1 NB1 GD1X VDD VSS steer_nand2 k=3
-XGD1 GD1X GD1 VDD VSS steer_inv wn=2.96u wp=4.48u
-XGND1 GD1 GND1 VDD VSS steer_inv wn=6u wp=9u
+* The dump lets go one gate after a top switch closes, so the hand-over at the
+* leading edge makes before it breaks and X1 never collapses.
+XNA1 EA ABN OVN NA1 VDD VSS steer_nand3 k=8
+XNB1 EB ABN OVN NB1 VDD VSS steer_nand3 k=8
+XGA1 NA1 GA1 VDD VSS steer_inv wn=24u wp=36u
+XGB1 NB1 GB1 VDD VSS steer_inv wn=24u wp=36u
+XND1 NA1 NB1 GD1X VDD VSS steer_nand2 k=8
+XGD1 GD1X GD1 VDD VSS steer_inv wn=24u wp=36u
 
 * IB2 GATING
 XNA2 AB FAN NA2 VDD VSS steer_nand2
@@ -98,21 +86,4 @@ XNB2 AB FBN NB2 VDD VSS steer_nand2
 XGA2 NA2 GA2 VDD VSS steer_inv wn=0.74u wp=1.12u
 XGB2 NB2 GB2 VDD VSS steer_inv wn=0.74u wp=1.12u
 
-* CASCODE GATE SWITCHES
-XSA1 GA1 GNA1 CA1 VCN VDD VSS steer_switch wt=10u
-XSB1 GB1 GNB1 CB1 VCN VDD VSS steer_switch wt=10u
-XSD1 GD1 GND1 CD1 VCN VDD VSS steer_switch wt=10u
-XSA2 GA2 NA2 CA2 VCN VDD VSS steer_switch wt=0.6u
-XSB2 GB2 NB2 CB2 VCN VDD VSS steer_switch wt=0.6u
-XSDA2 NA2 GA2 CDA2 VCN VDD VSS steer_switch wt=0.6u
-XSDB2 NB2 GB2 CDB2 VCN VDD VSS steer_switch wt=0.6u
-
-* CASCODES
-XCA1 RA CA1 X1 VSS sg13_lv_nmos w=48u l=0.13u ng=16 ; 320 uA at 6.7 uA/um keeps VCN below 1.08 V at ss_cold
-XCB1 RB CB1 X1 VSS sg13_lv_nmos w=48u l=0.13u ng=16 ; 320 uA at 6.7 uA/um keeps VCN below 1.08 V at ss_cold
-XCD1 VDD CD1 X1 VSS sg13_lv_nmos w=48u l=0.13u ng=16 ; dump twin of the ramp cascodes, so X1 stays put on a hand-over
-XCA2 RA CA2 X2A VSS sg13_lv_nmos w=0.75u l=0.13u ; 5 uA at the IB1 cascode's density
-XCB2 RB CB2 X2B VSS sg13_lv_nmos w=0.75u l=0.13u ; 5 uA at the IB1 cascode's density
-XCDA2 VDD CDA2 X2A VSS sg13_lv_nmos w=0.75u l=0.13u ; dump twin of the IB2 cascode
-XCDB2 VDD CDB2 X2B VSS sg13_lv_nmos w=0.75u l=0.13u ; dump twin of the IB2 cascode
 .ends ta_steer

@@ -5,36 +5,49 @@ These notes keep the departures from the plan, each design failure met on the
 way with its cause and fix, and every recorded attempt at a limit that is still
 missed. Figures name the run that made them. "Sweep" runs are hand decks of the
 core with its bias at tt (one frame per input, inputs of 10 to 200 ps, A
-leading), kept outside the repository; the figures that count are those of the
-project's own benches, run as ``signoff sim signoff/putax.toml BENCH --corner tt``
-on the schematic.
+leading, fitted with ``putax/fit.py``), kept outside the repository; the figures
+that count are those of the project's own benches, run as
+``signoff sim signoff/putax.toml BENCH --corner CORNER``. Since the ramp core is
+drawn, that command simulates the extracted core; "schematic" marks the runs
+made before it was drawn.
 
 Departures from the plan
 ------------------------
 
-- **Steering at the cascode gates.** Every cascode source sits on its unit
-  drain (X1, X2A, X2B) at all times, and its gate is switched between VCN and
-  VSS by a transmission gate and a pull-down. The plan put transmission gates in
-  series with the cascode sources, which leaves those sources floating between
-  frames (case C1 of the second reading in the design review).
-- **Unit current 5 uA, not 4 uA.** With the comparator input and the steering
-  cascode drains the ramp node carries about 300 fF, not 230 fF. At 4 uA the
-  trailing comparator fired 48.9 ns after precharge at 1.32 V (frame bench,
-  conversion 54.9 ns). At 5 uA it fires at 38.9 ns (conversion 44.9 ns). IB1 is
-  320 uA and the analog part draws 0.59 mW at tt (power bench).
-- **Units of w=3.5u l=10u (35 um2).** A w=2.5u l=14u unit at 5 uA has Vov near
-  0.41 V and its drain could not sit in range at ss_cold and ff_hot at once.
-- **Steering cascodes at 6.7 uA/um** (IB1 w=48u ng=16, IB2 w=0.75u). At the
-  first choice of 26.7 uA/um VCN had to be 1.16 V at ss_cold, above the 1.08 V
-  supply.
+- **IB1 steered at the top of a two-device stack.** Each IB1 branch (A, B and
+  the dump D) is a fixed-gate cascode on X1 (gate VCN) under a top switch whose
+  gate swings from VSS to VDD. The reviewed revision put the switch at the
+  bottom (gate between VCN and VSS) under a fixed shield with its gate at VC2.
+  That version was built first and failed (see "Second circuit" below). IB2
+  keeps the first circuit's gate switching between VCN and VSS, into RA and RB
+  directly, because its top would have to stay on after AB.
+- **Unit current 5.3 uA, not 4 uA.** With the comparator input and the
+  steering drains the ramp node carries about 300 fF on the schematic and
+  about 345 fF extracted, not 230 fF. At 4 uA the first circuit's trailing
+  comparator fired 48.9 ns after precharge at 1.32 V (frame bench, conversion
+  54.9 ns). The units ran at 5 uA until the extracted core gave conversion_ns
+  51.0 at ss_cold (frame bench); the reference devices are now 6% narrower than
+  a unit (w=7.5u), so the units run near 5.3 uA and the same bench gives 48.6.
+- **Units of w=8u l=10u (80 um2, Vov near 0.2 V).** A DC sweep of the unit at
+  5 uA puts its knee near 0.25 V at tt, ss and ff (2% below the current at
+  0.6 V), against 0.3 to 0.35 V for the first circuit's w=3.5u units, so the
+  unit drain can sit at 0.32 V at every corner.
+- **Unit drain target from a resistor drop.** Two unit currents into a
+  32 kOhm rppd set the replica drain. Probes of the sweep decks (units at 5
+  to 5.3 uA, extracted core) show X1 idling at 0.30 V at ss_cold and 0.36 V at
+  tt. The first circuit's triode device in series with a resistor gave 0.34 V
+  at ss_cold and 0.53 V at ff_hot.
+- **IB1 cascodes at 6.7 uA/um** (w=48u l=0.13u ng=16) and top switches of
+  w=96u l=0.2u ng=16. At 26.7 uA/um VCN had to be 1.16 V at ss_cold, above the
+  1.08 V supply. A 96u/0.26u cascode carries four times the channel charge, and
+  its release into X1 at every turn-on bent the transfer (attempt 4 below).
 - **Comparator inputs of 10 um2, not 20 um2.** 20 um2 inputs in weak inversion
   load the ramp node with 110 fF. 10 um2 gives about 55 fF and an estimated
   7.4 ps three-sigma pair offset, still inside the offset budget.
-- **Cascode gate edges of about 70 ps, not 20 ps.** A hand deck of the
-  steering block at tt with an ideal VCN gives 70 ps (10 to 90%) at the IB1
-  cascode gates, which carry about 100 fF each. The steering logic keeps T0
-  longer than these edges, and the gain and nonlinearity rows carry what is
-  left.
+- **Top switch edges of about 60 ps and a shared phase of about 150 ps.** The
+  gate of a top switch carries about 300 fF and is driven from VDD by a
+  24u/36u inverter. The shared window, from B's top switch closing to both
+  opening, measured 160 ps at tt in a sweep; T0 itself is three gates.
 - **Bias current 56 uA, not 30 uA,** for the level shift in the reference loop
   and the VCN follower.
 - **conversion_ns counts 6 ns after the trailing comparator** for the
@@ -134,14 +147,148 @@ and were left for the next round.
   than at its sources (ss_cold), from the IP's kickback into the bench
   drivers. It is printed and does not fail the bench.
 
+Second circuit: the steering stack
+----------------------------------
+
+The revision after the first circuit shields the IB1 split with a fixed-gate
+device above each switched cascode. We built it as reviewed and it failed, so
+the stack was turned upside down. Each attempt below names its run; "bench" is
+``signoff sim signoff/putax.toml gain --corner tt``.
+
+1. **As reviewed** (switched IB1 cascodes of 96u/0.26u on X1, gates between VCN
+   and VSS, drivers four times larger; fixed shields of 64u/0.26u with
+   VC2 = VCN + 0.2 V; IB2 cascode drains on YA and YB from AB; schematic with
+   wire-load estimates): bench gain 32.2 on both signs, inl_pct 2.84. A
+   headroom-deck probe at tt shows why. With no current, YA and YB float up to
+   0.98 V, above VC2 (0.95 V). Turning a switched cascode on kicks its Y node
+   to 1.19 V through the gate-drain capacitance, and IB1 then discharges YA
+   for about 400 ps before RA moves. In the shared phase YB sits 0.2 to 0.3 V
+   above YA, so B takes the larger part of IB1.
+2. **IB2 held on YA and YB until its own comparator fires, 48u/0.13u devices**
+   (bench, schematic without wire loads): gain 36.9, inl_pct 4.41. YA and YB
+   now idle at 0.67 V, but YA falls to 0.51 V in the shared phase, 0.18 V
+   above X1, so A's switched cascode is nearly in triode while the kick holds
+   YB at 0.84 V. The split was measured at 105 uA against 215 uA.
+3. **Top-switched stack** (fixed-gate 48u/0.13u cascodes on X1, top switches of
+   64u/0.13u from VSS to VDD, AB chain sized up): bench gain 58.57 and 58.55,
+   inl_pct 1.10 (schematic, no wire loads). An off branch now has its Y node
+   held at X1 by its own cascode in triode, so nothing floats, and the gates of
+   the devices on X1 never move. Sweep currents show the rest of the loss. As
+   RA falls, YA follows by the top device's gds/gm and X1 by the cascode's, and
+   the charge on X1, YB and YD (about 0.5 pF) feeds the units in place of A.
+4. **Longer devices for more gain in the stack** (cascodes 96u/0.26u, tops
+   128u/0.26u, sweep): the slope above 70 ps is right (1.003 of IB1 in charge)
+   but A gains 18 ps of charge over its first 70 ps, fit gain 66.8 and
+   inl_pct 2.76. The bigger cascode releases four times the channel charge into
+   X1 when it leaves triode at turn-on, and D takes it back as it turns off.
+5. **Top switch length between the two** (cascodes 48u/0.13u, sweeps on the
+   schematic without wire loads): tops of 128u/0.26u gave 65.1 and 1.46%,
+   96u/0.2u gave 61.3 and 1.25%, 112u/0.24u gave 63.2 and 1.34%. The dump top
+   alone at 16u, 32u and 256u (sweeps) moved the large-input slope but not the
+   build-up at small inputs.
+6. **Extracted core** (the layout puts 244 fF of wiring on X1 against the 25 fF
+   estimate, and 45 fF on each ramp node). Sweeps with tops of 64u/0.13u,
+   80u/0.18u, 96u/0.2u and 112u/0.24u gave fit gains of 58.6, 60.0, 63.3 and
+   66.1 with inl_pct 1.68, 2.10, 2.58 and 3.3. Two changes to the gating were
+   tried on the 96u/0.2u core and dropped. Two more inverters before the dump
+   driver (a longer make-before-break at the leading edge) gave 58.7 and 3.9%.
+   AB through a single NMOS in a NOR driver, so that the end of the shared
+   phase cannot depend on how long a branch had been on, gave 81.4 and 6.2%.
+   ABN moved to the output side of the NAND3 stack gave 64.7 and 4.3%.
+
+We kept attempt 6 with 96u/0.2u tops. On the extracted core at tt it gives
+gain_pos 63.59, gain_neg 64.67 and inl_pct 2.31 (bench). The transfer rises
+above the fitted line below about 70 ps and falls below it at 200 ps. The
+crossings study shows the end of the shared phase coming 6.6 ps later on A
+than on B for a 20 ps input and 16.8 ps later for 200 ps (tt), which on its
+own adds about 5 ps of input between those points. We have not found what in
+the gating makes this skew depend on the input. That is the next thing to
+chase, together with a smaller X1 node in the layout.
+
+Why the switch moved to the top:
+
+- An off branch's node between the two devices cannot be held near the
+  running level without current flowing from its ramp node, because the
+  shield then conducts. With the switch on top, an off branch's Y node sits
+  at X1, held by its own cascode, so nothing floats (R14).
+- The gates on X1 never move, so VCN carries no switching charge from IB1,
+  and X1 sees no gate kicks.
+- IB2 does not pass through a top switch, so R11's recharge of a floating Y
+  node through a shield in subthreshold does not arise. A top gate at VDD is
+  safe at ff and 125 C, because after AB the top is off and RA is discharged
+  by IB2 alone.
+- The cost is the charge of the Y nodes and of X1 at each hand-over, which is
+  what limits the linearity now.
+
+The drawn core
+--------------
+
+``layout/ta_rampcore.tcl`` draws the ramp core in Magic from the kit's device
+generators (``make layout`` writes ``build/layout/ta_rampcore.gds``). The sink
+array is 13 by 8 units in the order of ``gen_sinks.py`` with dummies all round,
+the A and B halves of the switches are mirrored about the dump parts on the
+axis, the two capacitors sit side by side with the divider between them, and
+the comparators are mirrored. ``signoff run signoff/putax_core.toml`` gives
+DRC clean, LVS matched and an area of 24,860 um2 (run of 00:21).
+
+- **X1 carries 244 fF of wiring, not the 25 fF estimated.** About half of it is
+  the 64 units' own drain strips and the lanes over their gates, so it stays
+  with this unit shape. The ramp nodes carry 45 fF each against 15 fF. This is
+  what moved the gain from 61.3 to 63.3 and the nonlinearity from 1.25% to
+  2.58% between the schematic and the extracted sweeps with the same devices.
+- **Frame at ss_cold after extraction.** The extra ramp-node capacitance gave
+  conversion_ns 51.0 at ss_cold (frame bench). The units were raised to about
+  5.5 uA through the reference devices (48.07 ns in the sign-off run of 00:21).
+- **Over-range at ss_cold.** With a missing edge the leading node falls to
+  -0.12 V before its comparator stops IB1, because the comparator needs 2 to
+  4 ns there and X1 follows RA down. The 2u precharge switch took 4 ns to
+  bring the node back, the comparator output was still high when the next
+  frame began, and the system bench read the following 80 ps frame as count
+  4. Precharge switches of 4u fixed it (special_cases 0 at ss_cold).
+
 Limits still missed
 -------------------
 
 Offset (15 ps, mean plus three sigma of 30 samples at tt)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A mismatch run of the steering alone (20 seeds, A and B driven together)
-splits the A-to-B turn-on difference by stage: 0.74 ps sigma at the pins (the
+The sign-off run of 00:21 gives 19.3 ps (mean 0.08 ps, sigma 6.39 ps, offset
+bench, ramp core extracted). ``make offset-terms`` measures each term of the
+revised budget with 30 fixed-seed samples of its block at tt. Its last run was
+on the circuit of 22:22 (top switches 128u/0.26u, cascodes 96u/0.26u), before
+the final sizes, and gave these one-sigma figures at the input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - sigma
+     - budget
+   * - steering turn-on, A against B at the top gates
+     - 3.55 ps
+     - 2.0 ps
+   * - X2A against X2B (0.62% of IB2)
+     - 2.22 ps
+     - 2.1 ps
+   * - comparators
+     - 3.29 ps
+     - 2.6 ps
+   * - IB1 split over the shared phase
+     - 2.06 ps
+     - 1.4 ps
+   * - RSS
+     - 5.71 ps
+     - 4.1 ps
+
+The same study shows a term the budget leaves out. The end of the shared
+phase, A against B, has 3.15 ps sigma, uncorrelated with the turn-on, because
+NA1 and NB1 take ABN through separate gates. On that circuit the offset bench
+gave a sigma of 6.26 ps. The steering and the comparators are the two terms to
+work on, and the comparator inputs cannot grow without losing frame margin.
+
+First circuit (offset bench, schematic with wire-load estimates). A mismatch
+run of its steering alone (20 seeds, A and B driven together) split the A-to-B
+turn-on difference by stage: 0.74 ps sigma at the pins (the
 bench drivers), 1.73 ps after the edge capture, 2.06 ps after NA1 and 2.78 ps
 at the cascode gates. With about 2.3 ps from the IB2 units and 2.5 ps from the
 comparators this adds up to the 5.5 ps sigma seen. Attempts, offset bench:
@@ -155,11 +302,28 @@ comparators this adds up to the 5.5 ps sigma seen. Attempts, offset bench:
    (sigma 5.18 ps) but broke the linearity (gain attempt 6), so that was not
    kept.
 
-The next step is larger units and comparator inputs together, which costs
-node capacitance and so frame time, and a shorter pin-to-cascode path.
+The second circuit took the larger units (80 um2) of that plan; its offset
+is the 19.3 ps above.
 
 Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain rows are met at every corner since the second circuit (sign-off run
+of the working tree at 00:21, the circuit of this commit): gain_pos 62.91, 65.35 and 63.28, gain_neg 63.59, 65.90 and 63.96
+at tt, ss_cold and ff_hot. The nonlinearity is 1.17%, 1.84% and 0.80%. Two
+more attempts on the extracted core, after the six of the second circuit
+above:
+
+7. **T0 two inverters longer.** At ss_cold the top switch edges take about
+   150 ps, and the shared phase was a runt there, so B took less than its half
+   and the gain was 72.2 and 73.0 with inl_pct 3.48 (bench, ss_cold). Two
+   more inverters in the AB chain gave 60.4 and 1.61% at ss_cold and 59.7 and
+   0.99% at tt (sweeps, 96u/0.2u tops).
+8. **Tops of 128u/0.26u with the longer T0** to bring the gain back up:
+   sweeps gave 64.0 and 1.50% at ss_cold and 62.5 and 1.05% at tt. This is the
+   circuit signed off at 00:21.
+
+First-circuit attempts (gain bench, schematic with wire-load estimates):
 
 The shared phase costs gain through the cascodes' output conductance, and the
 hand-overs at X1 bend the transfer below about 50 ps. Attempts, each at tt:

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design by readers who had only the specification
-and the plan. Each finding below gave a failing case worked by hand; the fix is
+and the plan, and the revision after the first circuit was read once more
+(R11 to R15). Each finding below gave a failing case worked by hand; the fix is
 built into the schematic, and the last column names the bench or test that would
 show the fault if it came back. A second reading of the plan raised cases C1 to
 C3, each checked as its row says.
@@ -101,3 +102,54 @@ C3, each checked as its row says.
      - Nothing aligns the free-running frame with the input edges.
      - SYNC input restarts the frame; CLK must be 25 times the input rate.
      - system bench, row sync_recovery
+   * - R11
+     - serious
+     - With IB2 on RA and RB, a floating YA or YB recharges from its ramp node
+       through a shield in subthreshold during the slow ramp (about 1.3% of
+       IB2 at ss_cold), so the gain falls by about 2%.
+     - The switch moved to the top of the IB1 stack. IB2 reaches RA and RB
+       through its own cascodes and never through a top switch, and an off
+       branch's Y node sits at X1, held by its cascode in triode. No node
+       floats under a device that stays on.
+     - gain bench (gain_pos, gain_neg at every corner). A return would show as
+       a gain about 2% low at ss_cold.
+   * - R12
+     - serious
+     - The offset budget recomputed from the sizes is 4.7 ps one sigma, 16.1 ps
+       for mean plus three sigma.
+     - Each term measured by a fixed-seed run of its block (``make
+       offset-terms``). The steering term came out at 3.6 ps and the
+       comparators at 3.3 ps, so the row is still missed (see the design
+       notes).
+     - offset bench, 30 samples (offset_ps, pending); ``make offset-terms``.
+       A term that grows is visible in that study's table.
+   * - R13
+     - serious
+     - At ff, 125 C and 1.08 V a unit drain target of 0.6 V leaves the switched
+       cascode in triode, and small inputs collapse.
+     - Units near Vov 0.2 V (w=8u l=10u, 2.3 times the first area) and a unit
+       drain target from a 32 kOhm rppd drop (0.32 V, 0.29 to 0.35 V over the
+       resistor corners). The top gates switch to VDD, which is safe at ff and
+       125 C because the top is off once the slow ramp runs.
+     - ``make crossings`` (stack margins at ff_hot_low and ss_cold); gain
+       bench at ff_hot. A return would show as a negative YA - X1 margin in
+       the crossings table.
+   * - R14
+     - serious
+     - The off branch's intermediate node floats about 9kT/q above the running
+       one, and its slew at the second edge bends small inputs.
+     - Built as reviewed, the node floated to 0.98 V and the gain was 32
+       (design notes, second circuit, attempt 1). With the switch on top the
+       off node is held at X1. Its rise at turn-on and the charge of X1 still
+       bend the transfer, so nonlinearity stays pending.
+     - gain bench (inl_pct, pending); gain_zero and the per-sign offsets
+       printed by the same bench.
+   * - R15
+     - moderate
+     - A slope through zero over plus and minus 5, 10 and 20 ps turns each
+       per-sign intercept into slope error at 6.7% per picosecond.
+     - The gain bench takes the interval at the IP pins and prints gain_zero,
+       a stretch row of the project's own, with each sign's offset.
+     - gain bench (gain_zero); tests/test_fit.py checks the 6.7% per
+       picosecond on a synthetic line.
+

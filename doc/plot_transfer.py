@@ -12,14 +12,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.getcwd())
 from putax.fit import fit_both, line  # noqa: E402
 
-POINT = re.compile(r"^# input ([+-]\d+) ps\s+output ([+-][\d.]+) ns")
+POINT = re.compile(r"^# input ([+-]\d+) ps\s+at the pins \S+ ps\s+output ([+-][\d.]+) ns")
+FIT_INPUTS_PS = (10, 20, 40, 70, 100, 130, 160, 200)
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 
 def points(log_path):
     with open(log_path) as handle:
         found = [POINT.match(text) for text in handle]
-    pairs = [(float(match.group(1)), float(match.group(2))) for match in found if match]
+    pairs = [(float(match.group(1)), float(match.group(2))) for match in found
+             if match and abs(float(match.group(1))) in FIT_INPUTS_PS]
     if not pairs:
         raise SystemExit(f"no transfer points in {log_path}")
     return pairs
@@ -49,7 +51,7 @@ def main():
     residual.axhline(2.0, color="grey", linestyle="--", linewidth=0.8)
     residual.axhline(-2.0, color="grey", linestyle="--", linewidth=0.8)
     residual.grid(True, alpha=0.3)
-    figure.suptitle("Putax transfer on the schematic (gain bench)", fontsize=10)
+    figure.suptitle("Putax transfer with the ramp core extracted (gain bench)", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

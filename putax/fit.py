@@ -82,3 +82,19 @@ def fit_both(positive, negative):
         "offset_neg_ps": neg["offset_ps"],
         "inl_pct": 100.0 * worst / FULL_SCALE_OUTPUT_NS,
     }
+
+
+def fit_zero(points):
+    """Gain through zero: one line over small inputs of both signs.
+
+    points are (input_ps, output_ns) with A leading positive on both axes,
+    the input taken at the IP pins. Both signs must be present, because a
+    per-sign intercept is what this fit exists to expose.
+    """
+    if not any(_number(x, "input") > 0 for x, _ in points) or not any(_number(x, "input") < 0 for x, _ in points):
+        raise FitError("gain through zero needs inputs of both signs")
+    for x, y in points:
+        if (_number(x, "input") > 0) != (_number(y, "output") > 0):
+            raise FitError(f"output {y} ns has the wrong sign for input {x} ps")
+    slope, intercept = line([x for x, _ in points], [y for _, y in points])
+    return {"gain_zero": slope * 1000.0, "zero_offset_ps": intercept / slope}

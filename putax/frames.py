@@ -32,3 +32,27 @@ def intervals(text, frames):
             raise FitError(f"frame {frame} lacks a comparator edge")
         result.append((pair["fb"] - pair["fa"]) * 1e9)
     return result
+
+
+PIN = re.compile(r"^\s*(ina|inb)_(\d+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def pin_intervals(text, frames):
+    """Signed input interval per frame in ps at the IP pins, positive when INA rose first."""
+    edges = {}
+    for line in text.splitlines():
+        match = PIN.match(line)
+        if not match:
+            continue
+        try:
+            time = float(match.group(3))
+        except ValueError:
+            raise FitError(f"garbled pin edge time {line.strip()!r}")
+        edges.setdefault(int(match.group(2)), {})[match.group(1).lower()] = time
+    result = []
+    for frame in frames:
+        pair = edges.get(frame, {})
+        if "ina" not in pair or "inb" not in pair:
+            raise FitError(f"frame {frame} lacks an input edge at the pins")
+        result.append((pair["inb"] - pair["ina"]) * 1e12)
+    return result

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from putax.fit import FULL_SCALE_OUTPUT_NS, FitError, fit_both, fit_sign
-from putax.frames import intervals
+from putax.fit import FULL_SCALE_OUTPUT_NS, FitError, fit_both, fit_sign, fit_zero
+from putax.frames import intervals, pin_intervals
 
 CASES = Path(__file__).parent / "cases"
 INPUTS = [10, 20, 40, 70, 100, 130, 160, 200]
@@ -122,3 +122,52 @@ def test_garbled_edge_time_fails():
 def test_non_finite_output_fails():
     with pytest.raises(FitError):
         fit_sign([10, 20, 40], [0.64, float("nan"), 2.56])
+
+
+# GAIN THROUGH ZERO
+def zero_points(gain, offset_ps=0.0, intercepts_ps=(0.0, 0.0)):
+    points = []
+    for dt in (5, 10, 20):
+        points.append((dt, gain * (dt + offset_ps + intercepts_ps[0]) / 1000))
+        points.append((-dt, gain * (-dt + offset_ps - intercepts_ps[1]) / 1000))
+    return points
+
+
+def test_zero_fit_known_line():
+    result = fit_zero(zero_points(64.0, offset_ps=0.5))
+    assert result["gain_zero"] == pytest.approx(64.0, abs=1e-9)
+    assert result["zero_offset_ps"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_zero_fit_sees_a_factor_of_two():
+    assert fit_zero(zero_points(128.0))["gain_zero"] == pytest.approx(128.0, abs=1e-9)
+
+
+def test_zero_fit_turns_a_per_sign_intercept_into_slope():
+    # 1 ps added away from zero on each sign raises the slope by 6.7% per ps (R15)
+    result = fit_zero(zero_points(64.0, intercepts_ps=(1.0, 1.0)))
+    assert result["gain_zero"] / 64.0 - 1 == pytest.approx(0.0667, abs=1e-3)
+
+
+def test_zero_fit_needs_both_signs():
+    with pytest.raises(FitError):
+        fit_zero([(5, 0.32), (10, 0.64), (20, 1.28)])
+
+
+def test_zero_fit_rejects_a_swapped_sign():
+    points = zero_points(64.0)
+    points[0] = (points[0][0], -points[0][1])
+    with pytest.raises(FitError):
+        fit_zero(points)
+
+
+def test_pin_intervals_signed_by_the_first_edge():
+    text = "ina_1 = 1.0e-08\ninb_1 = 1.002e-08\nina_2 = 6.00005e-08\ninb_2 = 6.0e-08\n"
+    assert pin_intervals(text, [1, 2]) == pytest.approx([20.0, -0.5])
+
+
+def test_pin_intervals_missing_or_garbled_fail():
+    with pytest.raises(FitError):
+        pin_intervals("ina_1 = 1.0e-08\n", [1])
+    with pytest.raises(FitError):
+        pin_intervals("ina_1 = 1.0e-08\ninb_1 = garbled\n", [1])

@@ -9,11 +9,15 @@ are discharged by IB2 (one unit each), and a comparator on each node fires at
 2/3 VDD. The sequencer counts the clock periods between the two comparators and
 reports the sign, the count and an over-range flag once per 50 ns frame.
 
-Steering happens at the low-voltage drains of the unit sinks: every unit
-conducts at all times, and the gates of the cascodes above them are switched
-between VCN and VSS. IB1 is split-phase. From the second edge it is shared by
-both nodes for a fixed T0, after which one common signal sends it to its dump
-and both IB2 to their nodes, so no steering window is shorter than T0.
+IB1 is steered at the top of a two-device stack. Each branch (A, B and the
+dump) is a cascode on the units' common drain X1, whose gate sits at VCN for
+good, under a top switch whose gate swings from VSS to VDD. An open branch
+has its intermediate node held at X1 by its own cascode, so no node floats
+between frames, and the split of IB1 between two closed branches follows
+their intermediate nodes, which the top devices shield from the ramp
+voltages. IB1 is split-phase. From the second edge it is shared by both nodes
+for a fixed T0, after which one common signal sends it to its dump and both
+IB2 to their nodes, so no steering window is shorter than T0.
 
 ```
                IREF                          CLK RSTN SYNC
@@ -40,40 +44,52 @@ and both IB2 to their nodes, so no steering window is shorter than T0.
            +------------+
 ```
 
-## Results at typical
+## Results
 
-Every figure below is from the schematic (hand-written SPICE with the kit's
-estimated wire loads), at tt, 1.2 V and 27 C unless the row says otherwise.
-Nothing is drawn yet. All figures come from one run of
-`signoff run signoff/putax.toml` on the schematic of this commit (the command
-that CI runs), read from its `build/signoff/putax/spec/values.csv`, and the
-power figure from the power bench's log in that run. Open rows, with their
-reasons, are listed in `signoff/pending`.
+The ramp core (sinks, switches, capacitors, divider, comparators) is drawn and
+every row below is simulated with it extracted (capacitance only). The bias,
+the gating logic and the arbiter are still schematics. All figures come from
+RUNNAME, read from its `build/signoff/putax/spec/values.csv`
+and its bench logs. Open rows, with their reasons, are listed in
+`signoff/pending`.
 
-| row | figure at tt | limit | status |
-|---|---|---|---|
-| gain_pos | 60.50 | 61.44 to 66.56 | missed, pending |
-| gain_neg | 60.50 | 61.44 to 66.56 | missed, pending |
-| nonlinearity | 1.28 % | at most 1 % | missed, pending |
-| offset (mean plus three sigma, 30 samples) | -17.5 ps | within 15 ps | missed, pending |
-| function_tt (ideal_errors) | 0 | 0 | met |
-| memory | 0.011 % | at most 1 % | met |
-| headroom at 1.08 V | 95.9 mV | at least 0 | met |
-| frame at 1.32 V (conversion_ns) | 44.9 ns | at most 50 ns | met |
-| jitter (estimate from .noise) | 0.513 ps | at most 0.5 ps (stretch) | missed, gates nothing |
-| analog power (power_mw waits for the flow) | 0.5925 mW | 0.9 mW in all | open, pending |
-| sync_recovery (own row) | 0 | 0 | met |
-| special_cases (own row) | 0 | 0 | met |
+| row | tt | ss_cold | ff_hot | limit | status |
+|---|---|---|---|---|---|
+| gain_pos | GP_TT | GP_SS | GP_FF | 61.44 to 66.56 | met |
+| gain_neg | GN_TT | GN_SS | GN_FF | 61.44 to 66.56 | met |
+| nonlinearity | NL_TT % | NL_SS % | NL_FF % | at most 1 % | missed, pending |
+| offset (mean plus three sigma, 30 samples) | OFF_TT ps | | | within 15 ps | missed, pending |
+| function_tt (ideal_errors) | 0 | | | 0 | met |
+| memory | MEM_TT % | MEM_SS % | MEM_FF % | at most 1 % | met |
+| headroom at 1.08 V | HR_TT mV | HR_SS mV | HR_FF mV | at least 0 | met |
+| frame at 1.32 V (conversion_ns) | FR_TT ns | FR_SS ns | FR_FF ns | at most 50 ns | met |
+| jitter (estimate from .noise) | JT_TT ps | JT_SS ps | JT_FF ps | at most 0.5 ps (stretch) | missed at tt and ff_hot, gates nothing |
+| gain within 2% (stretch) | | | | 62.72 to 65.28 | missed at ss_cold, gates nothing |
+| gain_zero (own stretch row) | GZ_TT | GZ_SS | GZ_FF | 61.44 to 66.56 | missed, gates nothing |
+| analog power (power_mw waits for the flow) | PW_TT mW | | | 0.9 mW in all | open, pending |
+| sync_recovery (own row) | 0 | 0 | 0 | 0 | met |
+| special_cases (own row) | 0 | 0 | 0 | 0 | met |
+| headroom, drawn core alone (putax_core) | HC_TT mV | HC_SS mV | HC_FF mV | at least 0 | met |
+
+The drawn core passes DRC and LVS in `signoff run signoff/putax_core.toml`;
+its area is AREA um2. Both planted faults are caught in the same run of
+`signoff/putax.toml`: a minimum-size driver for ABN fails the headroom row,
+and the RB wire taken the long way round in the layout fails the frame row.
 
 ![Transfer and residuals at three corners](doc/transfer.png)
 
 The plot is drawn by `doc/plot_transfer.py` (`make plots`) from the gain bench
 logs of that run. The dashed lines on the right are 1% of full scale.
 
-At ss_cold and ff_hot the same run gave gain 57.4 and 60.9, nonlinearity 0.79%
-and 1.62%, frame 46.2 ns and 43.7 ns, headroom 90.9 mV and 99.0 mV, and memory
-0.011% and 0.019%. The model, the logic bench, the flow and the drawn core are
-not built yet, so their rows are open.
+![The drawn ramp core](doc/layout.png)
+
+The core as drawn by `layout/ta_rampcore.tcl`, pictured by
+`layout/snapshot.py` (`make plots`). The sink array is at the bottom, the
+switches with the dump on the axis above it, the comparators and capacitors at
+the top.
+
+The model, the logic bench and the flow are not built yet, so their rows are
+open.
 
 ## Using it
 
@@ -89,9 +105,20 @@ Two commands:
   transistors, the sequencer in co-simulation) and prints the sign and the
   count. The input is 100 ps with A leading; set `PUTAX_INPUT_PS` for another.
 - `make test` runs the tests: pytest, then `signoff run`, whole, on each
-  configuration in `signoff/`.
+  configuration in `signoff/`. It draws the core first (`make layout`, Magic).
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+Three studies run outside CI and are recorded in `doc/design_notes.rst`:
+
+- `make crossings` runs the short benches and the gain bench at the crossings
+  of the specification's ranges (ss at -40 C and 1.32 V, ff at 125 C and
+  1.08 V, and the passives against the transistors), and prints the stack's
+  margins, the comparator tail at ss_cold and the ramp-node leakage at ff_hot.
+- `make mismatch` runs the gain bench over 30 fixed-seed mismatch samples at tt
+  (`SAMPLES=3` for a quick check).
+- `make offset-terms` measures each term of the offset budget with 30
+  fixed-seed samples of its block.
 
 ## Ports
 
@@ -113,10 +140,12 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 | path | contents |
 |---|---|
-| `cells/` | one block a file: `ta_bias`, `ta_sinks` (written by `gen_sinks.py`), `ta_steer`, `ta_ramp`, `ta_comp`, `ta_arbiter`; `ta_core` and `putax` are the levels above |
+| `cells/` | one block a file: `ta_bias`, `ta_sinks` (written by `gen_sinks.py`), `ta_switch`, `ta_ramp`, `ta_comp` (these four make up the drawn `ta_rampcore`), `ta_steer` (the gating logic), `ta_arbiter`; `ta_core` and `putax` are the levels above |
+| `layout/` | the Magic script that draws `ta_rampcore` into `build/layout/`, and the script for its picture |
 | `rtl/` | the sequencer and its single-vector wrapper for d_cosim |
 | `benches/` | one bench for each row of the specification, plain decks where possible |
 | `putax/` | the gain fit and the noise arithmetic that the benches use |
-| `tests/` | pytest cases; synthetic inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases; synthetic inputs in `tests/cases/`; the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (`putax`, kind models, and `putax_core`, the drawn core), their locked limits and the pending list |
+| `studies/` | the crossings, mismatch and offset-term studies, outside CI |
 | `doc/` | design notes and the design review |
