@@ -116,6 +116,16 @@ Bias
   follower it is 0.9 to 1.8 us to 1 mV, and no start-up boost was added. The
   benches start from an operating point.
 
+Benches
+~~~~~~~
+
+- **gain_zero refused a sample whose offset exceeds 5 ps.** The first
+  ``make mismatch`` run stopped on 11 of 30 samples, because the fit through
+  zero required every output to have the sign of its input, and a -5 ps input
+  read positive under a 6 ps offset. The fit now checks only that the fitted
+  slope is positive, which still catches swapped comparators (tests in
+  tests/test_fit.py).
+
 Co-simulation
 ~~~~~~~~~~~~~
 
@@ -196,14 +206,14 @@ the stack was turned upside down. Each attempt below names its run; "bench" is
    phase cannot depend on how long a branch had been on, gave 81.4 and 6.2%.
    ABN moved to the output side of the NAND3 stack gave 64.7 and 4.3%.
 
-We kept attempt 6 with 96u/0.2u tops. On the extracted core at tt it gives
-gain_pos 63.59, gain_neg 64.67 and inl_pct 2.31 (bench). The transfer rises
-above the fitted line below about 70 ps and falls below it at 200 ps. The
-crossings study shows the end of the shared phase coming 6.6 ps later on A
-than on B for a 20 ps input and 16.8 ps later for 200 ps (tt), which on its
-own adds about 5 ps of input between those points. We have not found what in
-the gating makes this skew depend on the input. That is the next thing to
-chase, together with a smaller X1 node in the layout.
+With 96u/0.2u tops the extracted gain bench gave gain_pos 63.59, gain_neg
+64.67 and inl_pct 2.31 at tt, but 72.2, 73.0 and 3.48% at ss_cold. Attempts 7
+and 8 (under "Limits still missed") lead to the circuit of commit 07447cd. A
+crossings run on the circuit of 22:35 showed the end of the shared phase
+coming 6.6 ps later on A than on B for a 20 ps input and 16.8 ps later for
+200 ps (tt). On the final circuit the same deck gives 1.9 and 4.7 ps. We have
+not found what in the gating makes this skew depend on the input. That is the
+next thing to chase, together with a smaller X1 node in the layout.
 
 Why the switch moved to the top:
 
@@ -229,7 +239,7 @@ array is 13 by 8 units in the order of ``gen_sinks.py`` with dummies all round,
 the A and B halves of the switches are mirrored about the dump parts on the
 axis, the two capacitors sit side by side with the divider between them, and
 the comparators are mirrored. ``signoff run signoff/putax_core.toml`` gives
-DRC clean, LVS matched and an area of 24,860 um2 (run of 00:21).
+DRC clean, LVS matched and an area of 24,860 um2 (CI run on a clean clone of commit 07447cd).
 
 - **X1 carries 244 fF of wiring, not the 25 fF estimated.** About half of it is
   the 64 units' own drain strips and the lanes over their gates, so it stays
@@ -238,7 +248,7 @@ DRC clean, LVS matched and an area of 24,860 um2 (run of 00:21).
   2.58% between the schematic and the extracted sweeps with the same devices.
 - **Frame at ss_cold after extraction.** The extra ramp-node capacitance gave
   conversion_ns 51.0 at ss_cold (frame bench). The units were raised to about
-  5.5 uA through the reference devices (48.07 ns in the sign-off run of 00:21).
+  5.5 uA through the reference devices (48.07 ns in the CI run on a clean clone of commit 07447cd).
 - **Over-range at ss_cold.** With a missing edge the leading node falls to
   -0.12 V before its comparator stops IB1, because the comparator needs 2 to
   4 ns there and X1 follows RA down. The 2u precharge switch took 4 ns to
@@ -246,17 +256,136 @@ DRC clean, LVS matched and an area of 24,860 um2 (run of 00:21).
   frame began, and the system bench read the following 80 ps frame as count
   4. Precharge switches of 4u fixed it (special_cases 0 at ss_cold).
 
+Corners, crossings and mismatch
+-------------------------------
+
+``make crossings`` ran once on commit 07447cd (extracted core for the project's
+benches, schematic for the stack, tail and leakage decks, which probe device
+operating points). ss_cold_high is ss, -40 C, 1.32 V with the passives at wcs;
+ff_hot_low is ff, 125 C, 1.08 V with them at bcs; ss_cold_bcs and ff_hot_wcs
+set the passives against the transistors at the ss_cold and ff_hot supplies.
+Headroom always runs at 1.08 V and frame at 1.32 V, as their rows say.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - headroom (mV)
+     - frame (ns)
+     - memory (%)
+     - gain pos / neg
+     - inl_pct
+   * - ss_cold_high
+     - 55.5
+     - 48.07
+     - 0.032
+     - 64.55 / 65.43
+     - 2.37
+   * - ff_hot_low
+     - 65.0
+     - 45.61
+     - 0.007
+     - 62.38 / 62.93
+     - 1.09
+   * - ss_cold_bcs
+     - 17.3
+     - 43.85
+     - 0.026
+     - 63.52 / 64.12
+     - 1.16
+   * - ff_hot_wcs
+     - 102.7
+     - 49.52
+     - 0.024
+     - 64.01 / 64.71
+     - 0.72
+
+Every row of the crossings that is met at the corners is met here too; the
+nonlinearity is missed at three of the four, as at the corners. Two figures are
+close to their limits and are the first to watch: headroom at ss_cold_bcs
+(17 mV, the smallest capacitors and the highest unit drain target) and frame at
+ff_hot_wcs (0.48 ns left, the largest capacitors).
+
+The stack deck (``studies/stack.sp``, 200 ps and 20 ps inputs) prints the
+margins of the fixed cascodes, YA - X1 (or YB - X1) less their Vdsat from the
+model's operating point:
+
+- Lead phase: 115 mV (ss_cold) to 314 mV (ff_hot) at 200 ps. At 20 ps the
+  leading branch has not finished rising when B closes, and the margin reads
+  -5 mV at ss_cold and -9 mV at ss_cold_bcs.
+- Shared phase: 84 mV at tt and 138 mV at ff_hot, but -8.5 mV (200 ps) and
+  -16 mV (20 ps) at ss_cold, where YB is still 128 mV below YA when AB comes.
+  This is the corner with the worst nonlinearity.
+- At the VTH crossing the top switch is open and IB2 discharges the node
+  through its own cascode, whose margin is 192 mV (ff_hot_low) to 349 mV.
+  The ramp node sits 359 to 461 mV above YA (which is then at X1).
+- X1 dips to 0.20 V at ss_cold_bcs at the hand-over to the dump, when both top
+  switches have opened and the dump has not yet closed. It recovers before the
+  slow ramp, so no row moves with it. A opens 1.3 to 2.8 ps later than B at
+  20 ps and 2.9 to 8.6 ps later at 200 ps.
+
+The two cases the first plan review left open:
+
+- Comparator tail at ss_cold with its inputs near 0.72 V (``studies/tail.sp``):
+  the tail device keeps 137 mV above its saturation voltage, and its current is
+  94% of its value with the inputs at 0.9 V. It saturates for inputs of
+  0.56 V and up.
+- Leakage onto the ramp nodes at ff_hot (``studies/leak.sp``, nodes held by a
+  source): 2 nA out of a node at VDD, 21 nA into it at 5/6 VDD and 25 nA at
+  0.7 VDD, mostly through the precharge switch. It is the same on both nodes;
+  over 10 mismatch samples the difference has a sigma of 2.5 to 3 nA, about
+  0.1% of IB2, so it costs well under the 1% of gain that 40 nA would.
+
+``make mismatch`` ran the gain bench over 30 fixed-seed samples at tt on the
+extracted core of commit 07447cd. The bench printed 29 of them; sample 29
+stopped because its 10 ps point read with the other sign (offset above 10 ps),
+which the per-sign fit then refused. The fit now judges swapped edges by the
+slope alone, and all 30 samples were fitted again from the points in their
+logs with the fixed code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - mean
+     - sigma
+     - mean minus and plus three sigma
+     - lowest and highest sample
+   * - gain_pos
+     - 62.95
+     - 1.60
+     - 58.2 to 67.7
+     - 59.14 and 66.76
+   * - gain_neg
+     - 63.63
+     - 1.38
+     - 59.5 to 67.8
+     - 61.07 and 66.16
+   * - inl_pct
+     - 1.27
+     - 0.14
+     - 0.85 to 1.68
+     - 0.97 and 1.56
+
+The gain limit is untrimmed, so three sigma should sit inside 61.44 to 66.56,
+and it does not: the spread is about 2.5% of the gain one sigma, four times
+the 0.6% that the plan gives for one unit against the average of 64. The
+sign-off gain rows run without mismatch and pass; this spread is listed in
+signoff/pending as its own row. The units' own mismatch cannot explain it,
+so the steering (the split and the end of the shared phase, both of which set
+the charge difference) is the place to look, as for the offset.
+
 Limits still missed
 -------------------
 
 Offset (15 ps, mean plus three sigma of 30 samples at tt)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off run of 00:21 gives 19.3 ps (mean 0.08 ps, sigma 6.39 ps, offset
+The CI run on a clean clone of commit 07447cd gives 19.3 ps (mean 0.08 ps, sigma 6.39 ps, offset
 bench, ramp core extracted). ``make offset-terms`` measures each term of the
-revised budget with 30 fixed-seed samples of its block at tt. Its last run was
-on the circuit of 22:22 (top switches 128u/0.26u, cascodes 96u/0.26u), before
-the final sizes, and gave these one-sigma figures at the input:
+revised budget with 30 fixed-seed samples of its block at tt, on the block
+schematics with the study's own wire-load estimates. On commit 07447cd it gave
+these one-sigma figures at the input:
 
 .. list-table::
    :header-rows: 1
@@ -265,25 +394,32 @@ the final sizes, and gave these one-sigma figures at the input:
      - sigma
      - budget
    * - steering turn-on, A against B at the top gates
-     - 3.55 ps
+     - 4.29 ps
      - 2.0 ps
-   * - X2A against X2B (0.62% of IB2)
-     - 2.22 ps
+   * - X2A against X2B
+     - 2.12 ps
      - 2.1 ps
    * - comparators
-     - 3.29 ps
+     - 3.28 ps
      - 2.6 ps
-   * - IB1 split over the shared phase
-     - 2.06 ps
+   * - IB1 split over the shared phase (2.52% of IB1 over 216 ps)
+     - 5.44 ps
      - 1.4 ps
    * - RSS
-     - 5.71 ps
+     - 7.95 ps
      - 4.1 ps
 
+The split term is a DC split multiplied by the whole shared window, so it
+counts the edges at full weight and may overstate the term. The RSS of the
+terms (7.95 ps) is above the bench's total sigma of 6.39 ps. The longer T0 of
+attempt 7 widened the window this term scales with from 156 ps to 216 ps; on
+the circuit of 22:22 the study gave 3.55, 2.22, 3.29 and 2.06 ps for the four
+terms and its offset bench a sigma of 6.26 ps.
+
 The same study shows a term the budget leaves out. The end of the shared
-phase, A against B, has 3.15 ps sigma, uncorrelated with the turn-on, because
-NA1 and NB1 take ABN through separate gates. On that circuit the offset bench
-gave a sigma of 6.26 ps. The steering and the comparators are the two terms to
+phase, A against B, has 3.55 ps sigma (3.15 ps on the circuit of 22:22),
+uncorrelated with the turn-on, because NA1 and NB1 take ABN through separate
+gates. The steering and the comparators are the two terms to
 work on, and the comparator inputs cannot grow without losing frame margin.
 
 First circuit (offset bench, schematic with wire-load estimates). A mismatch
@@ -308,8 +444,8 @@ is the 19.3 ps above.
 Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gain rows are met at every corner since the second circuit (sign-off run
-of the working tree at 00:21, the circuit of this commit): gain_pos 62.91, 65.35 and 63.28, gain_neg 63.59, 65.90 and 63.96
+The gain rows are met at every corner since the second circuit (CI run on a clean
+clone of commit 07447cd): gain_pos 62.91, 65.35 and 63.28, gain_neg 63.59, 65.90 and 63.96
 at tt, ss_cold and ff_hot. The nonlinearity is 1.17%, 1.84% and 0.80%. Two
 more attempts on the extracted core, after the six of the second circuit
 above:
@@ -321,7 +457,7 @@ above:
    0.99% at tt (sweeps, 96u/0.2u tops).
 8. **Tops of 128u/0.26u with the longer T0** to bring the gain back up:
    sweeps gave 64.0 and 1.50% at ss_cold and 62.5 and 1.05% at tt. This is the
-   circuit signed off at 00:21.
+   circuit of commit 07447cd.
 
 First-circuit attempts (gain bench, schematic with wire-load estimates):
 

@@ -48,13 +48,12 @@ def fit_sign(inputs_ps, outputs_ns):
     for value in inputs_ps:
         if _number(value, "input") <= 0:
             raise FitError(f"input {value} ps is not a lead of this sign")
-    for value in outputs_ns:
-        if _number(value, "output") <= 0:
-            raise FitError(f"output {value} ns has the wrong sign (swapped edges or comparators)")
+    # A small input can read with the other sign when the offset exceeds it,
+    # so swapped edges are caught by the slope, not by each point.
     slope, intercept = line(inputs_ps, outputs_ns)
     gain = slope * 1000.0
     if gain <= 0:
-        raise FitError("output falls as the input grows")
+        raise FitError("output falls as the input grows (swapped edges or comparators)")
     residuals = [y - (slope * x + intercept) for x, y in zip(inputs_ps, outputs_ns)]
     return {
         "gain": gain,
@@ -89,12 +88,12 @@ def fit_zero(points):
 
     points are (input_ps, output_ns) with A leading positive on both axes,
     the input taken at the IP pins. Both signs must be present, because a
-    per-sign intercept is what this fit exists to expose.
+    per-sign intercept is what this fit exists to expose. A point may read
+    with the other sign, since the offset can exceed the smallest input.
     """
     if not any(_number(x, "input") > 0 for x, _ in points) or not any(_number(x, "input") < 0 for x, _ in points):
         raise FitError("gain through zero needs inputs of both signs")
-    for x, y in points:
-        if (_number(x, "input") > 0) != (_number(y, "output") > 0):
-            raise FitError(f"output {y} ns has the wrong sign for input {x} ps")
     slope, intercept = line([x for x, _ in points], [y for _, y in points])
+    if slope <= 0:
+        raise FitError("output falls as the input grows (swapped edges or comparators)")
     return {"gain_zero": slope * 1000.0, "zero_offset_ps": intercept / slope}

@@ -154,11 +154,17 @@ def test_zero_fit_needs_both_signs():
         fit_zero([(5, 0.32), (10, 0.64), (20, 1.28)])
 
 
-def test_zero_fit_rejects_a_swapped_sign():
-    points = zero_points(64.0)
-    points[0] = (points[0][0], -points[0][1])
+def test_zero_fit_rejects_swapped_comparators():
+    swapped = [(x, -y) for x, y in zero_points(64.0)]
     with pytest.raises(FitError):
-        fit_zero(points)
+        fit_zero(swapped)
+
+
+def test_zero_fit_keeps_a_point_read_with_the_other_sign():
+    # an offset of 6 ps puts the -5 ps point on the positive side
+    result = fit_zero(zero_points(64.0, offset_ps=6.0))
+    assert result["gain_zero"] == pytest.approx(64.0, abs=1e-9)
+    assert result["zero_offset_ps"] == pytest.approx(6.0, abs=1e-9)
 
 
 def test_pin_intervals_signed_by_the_first_edge():
@@ -171,3 +177,11 @@ def test_pin_intervals_missing_or_garbled_fail():
         pin_intervals("ina_1 = 1.0e-08\n", [1])
     with pytest.raises(FitError):
         pin_intervals("ina_1 = 1.0e-08\ninb_1 = garbled\n", [1])
+
+
+def test_small_input_read_with_the_other_sign_is_kept():
+    # an offset of -15 ps puts the 10 ps point below zero; the gain is still 64
+    inputs = [10, 20, 40, 70, 100, 130, 160, 200]
+    result = fit_sign(inputs, [64.0 * (x - 15.0) / 1000 for x in inputs])
+    assert result["gain"] == pytest.approx(64.0, abs=1e-9)
+    assert result["offset_ps"] == pytest.approx(-15.0, abs=1e-9)

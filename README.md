@@ -20,28 +20,26 @@ for a fixed T0, after which one common signal sends it to its dump and both
 IB2 to their nodes, so no steering window is shorter than T0.
 
 ```
-               IREF                          CLK RSTN SYNC
-                |                              |   |   |
-           +---------+   VBN VCN VBC     +----------------+
-           | ta_bias |------------+      |   putax_seq    |-- SIGN COUNT[3:0]
-           +---------+            |      | (SystemVerilog)|-- OVER VALID
-                                  v      +----------------+
- INA --+   +-----------+  X1,X2A,X2B  +----------+   PRE ^  ^ TOUTA TOUTB WINA
-       +-->| ta_steer  |<-------------| ta_sinks |       |  |
- INB --+   | edge capt.|              | 64+1+1   |       |  |
-           | gating    |              | units    |       |  |
-           | cascodes  |              +----------+       |  |
-           +-----------+                                 |  |
-             | RA   | RB        +---------+              |  |
-             v      v           | ta_ramp |  VTH = 2/3 VDD  |
-           +---------------+    | 2 x cmim|----+          |
-           | ta_comp (x2)  |<---+---------+    |          |
-           +---------------+<------------------+          |
-             | FA   | FB                                  |
-             v      v                                     |
-           +------------+  WINA                           |
-           | ta_arbiter |-------- buffers (ta_buf) -------+
-           +------------+
+               IREF                                 CLK RSTN SYNC
+                |                                     |   |   |
+           +---------+   VBN VCN VBC            +----------------+
+           | ta_bias |--------------+           |   putax_seq    |-- SIGN COUNT[3:0]
+           +---------+              |           | (SystemVerilog)|-- OVER VALID
+                                    |           +----------------+
+ INA --+   +-----------+ GA1 GB1 GD1 |  ta_rampcore (drawn)  PRE ^  ^ TOUTA TOUTB WINA
+       +-->| ta_steer  | GA2 NA2 ... +--------------------------+ |  |
+ INB --+   | edge capt.|------------>| ta_switch   ta_sinks     | |  |
+           | gating    |   PREN      | top switches 64+1+1 units| |  |
+           | drivers   |<------------| cascodes                 | |  |
+           +-----------+   FA FB     |    | RA | RB             | |  |
+                                     | ta_ramp   2 x ta_comp    | |  |
+                                     | 2 x cmim, VTH divider    | |  |
+                                     +--------------------------+ |  |
+                                          | FA | FB               |  |
+                                          v    v                  |  |
+                                     +------------+  WINA         |  |
+                                     | ta_arbiter |--- buffers (ta_buf) ---+
+                                     +------------+
 ```
 
 ## Results
@@ -49,30 +47,34 @@ IB2 to their nodes, so no steering window is shorter than T0.
 The ramp core (sinks, switches, capacitors, divider, comparators) is drawn and
 every row below is simulated with it extracted (capacitance only). The bias,
 the gating logic and the arbiter are still schematics. All figures come from
-RUNNAME, read from its `build/signoff/putax/spec/values.csv`
-and its bench logs. Open rows, with their reasons, are listed in
+the CI run of `.ci/run` (`make test`) on a clean clone of commit 07447cd
+with an empty HOME, read from its `build/signoff/*/spec/values.csv` and its
+bench logs. signoff marks the putax rows "schematic" because the bias and the
+gating logic are schematics; the drawn core's own configuration marks the
+same headroom figures "layout". Open rows, with their reasons, are listed in
 `signoff/pending`.
 
 | row | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
-| gain_pos | GP_TT | GP_SS | GP_FF | 61.44 to 66.56 | met |
-| gain_neg | GN_TT | GN_SS | GN_FF | 61.44 to 66.56 | met |
-| nonlinearity | NL_TT % | NL_SS % | NL_FF % | at most 1 % | missed, pending |
-| offset (mean plus three sigma, 30 samples) | OFF_TT ps | | | within 15 ps | missed, pending |
+| gain_pos | 62.91 | 65.35 | 63.28 | 61.44 to 66.56 | met |
+| gain_neg | 63.59 | 65.90 | 63.96 | 61.44 to 66.56 | met |
+| gain over 30 mismatch samples (`make mismatch` on the same commit), mean plus and minus three sigma | pos 58.2 to 67.7, neg 59.5 to 67.8 | | | 61.44 to 66.56, untrimmed | missed, pending |
+| nonlinearity | 1.17 % | 1.84 % | 0.80 % | at most 1 % | missed, pending |
+| offset (mean plus three sigma, 30 samples) | 19.3 (mean 0.08, sigma 6.39) ps | | | within 15 ps | missed, pending |
 | function_tt (ideal_errors) | 0 | | | 0 | met |
-| memory | MEM_TT % | MEM_SS % | MEM_FF % | at most 1 % | met |
-| headroom at 1.08 V | HR_TT mV | HR_SS mV | HR_FF mV | at least 0 | met |
-| frame at 1.32 V (conversion_ns) | FR_TT ns | FR_SS ns | FR_FF ns | at most 50 ns | met |
-| jitter (estimate from .noise) | JT_TT ps | JT_SS ps | JT_FF ps | at most 0.5 ps (stretch) | missed at tt and ff_hot, gates nothing |
-| gain within 2% (stretch) | | | | 62.72 to 65.28 | missed at ss_cold, gates nothing |
-| gain_zero (own stretch row) | GZ_TT | GZ_SS | GZ_FF | 61.44 to 66.56 | missed, gates nothing |
-| analog power (power_mw waits for the flow) | PW_TT mW | | | 0.9 mW in all | open, pending |
+| memory | 0.046 % | 0.039 % | 0.008 % | at most 1 % | met |
+| headroom at 1.08 V | 64.3 mV | 55.5 mV | 65.0 mV | at least 0 | met |
+| frame at 1.32 V (conversion_ns) | 46.36 ns | 48.07 ns | 45.61 ns | at most 50 ns | met |
+| jitter (estimate from .noise) | 0.540 ps | 0.480 ps | 0.590 ps | at most 0.5 ps (stretch) | missed at tt and ff_hot, gates nothing |
+| gain within 2% (stretch) | met | 65.35 and 65.90 | met | 62.72 to 65.28 | missed at ss_cold, gates nothing |
+| gain_zero (own stretch row) | 71.2 | 74.4 | 76.1 | 61.44 to 66.56 | missed, gates nothing |
+| analog power (power_mw waits for the flow) | 0.6955 mW | | | 0.9 mW in all | open, pending |
 | sync_recovery (own row) | 0 | 0 | 0 | 0 | met |
 | special_cases (own row) | 0 | 0 | 0 | 0 | met |
-| headroom, drawn core alone (putax_core) | HC_TT mV | HC_SS mV | HC_FF mV | at least 0 | met |
+| headroom, drawn core alone (putax_core) | 64.3 mV | 55.5 mV | 65.0 mV | at least 0 | met |
 
 The drawn core passes DRC and LVS in `signoff run signoff/putax_core.toml`;
-its area is AREA um2. Both planted faults are caught in the same run of
+its area is 24,860 um2. Both planted faults are caught in the same run of
 `signoff/putax.toml`: a minimum-size driver for ABN fails the headroom row,
 and the RB wire taken the long way round in the layout fails the frame row.
 
