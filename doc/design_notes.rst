@@ -21,13 +21,15 @@ Departures from the plan
   That version was built first and failed (see "Second circuit" below). IB2
   keeps the first circuit's gate switching between VCN and VSS, into RA and RB
   directly, because its top would have to stay on after AB.
-- **Unit current 5.3 uA, not 4 uA.** With the comparator input and the
+- **Unit current about 5.5 uA, not 4 uA.** With the comparator input and the
   steering drains the ramp node carries about 300 fF on the schematic and
   about 345 fF extracted, not 230 fF. At 4 uA the first circuit's trailing
   comparator fired 48.9 ns after precharge at 1.32 V (frame bench, conversion
   54.9 ns). The units ran at 5 uA until the extracted core gave conversion_ns
-  51.0 at ss_cold (frame bench); the reference devices are now 6% narrower than
-  a unit (w=7.5u), so the units run near 5.3 uA and the same bench gives 48.6.
+  51.0 at ss_cold (frame bench). Reference devices of w=7.5u gave 48.6 ns, and
+  49.6 ns once the precharge switches grew to 4u. They are now w=7.2u, 10%
+  narrower than a unit, so the units run near 5.5 uA and the CI run on a clean
+  clone of commit 07447cd gives 48.07 ns.
 - **Units of w=8u l=10u (80 um2, Vov near 0.2 V).** A DC sweep of the unit at
   5 uA puts its knee near 0.25 V at tt, ss and ff (2% below the current at
   0.6 V), against 0.3 to 0.35 V for the first circuit's w=3.5u units, so the
@@ -37,17 +39,20 @@ Departures from the plan
   to 5.3 uA, extracted core) show X1 idling at 0.30 V at ss_cold and 0.36 V at
   tt. The first circuit's triode device in series with a resistor gave 0.34 V
   at ss_cold and 0.53 V at ff_hot.
-- **IB1 cascodes at 6.7 uA/um** (w=48u l=0.13u ng=16) and top switches of
-  w=96u l=0.2u ng=16. At 26.7 uA/um VCN had to be 1.16 V at ss_cold, above the
+- **IB1 cascodes at about 7 uA/um** (w=48u l=0.13u ng=16) and top switches
+  of w=128u l=0.26u ng=16. At 26.7 uA/um VCN had to be 1.16 V at ss_cold, above the
   1.08 V supply. A 96u/0.26u cascode carries four times the channel charge, and
   its release into X1 at every turn-on bent the transfer (attempt 4 below).
 - **Comparator inputs of 10 um2, not 20 um2.** 20 um2 inputs in weak inversion
-  load the ramp node with 110 fF. 10 um2 gives about 55 fF and an estimated
-  7.4 ps three-sigma pair offset, still inside the offset budget.
-- **Top switch edges of about 60 ps and a shared phase of about 150 ps.** The
-  gate of a top switch carries about 300 fF and is driven from VDD by a
-  24u/36u inverter. The shared window, from B's top switch closing to both
-  opening, measured 160 ps at tt in a sweep; T0 itself is three gates.
+  load the ramp node with 110 fF. 10 um2 gives about 55 fF. The pair's offset
+  term measured 3.28 ps one sigma (``make offset-terms``), above its 2.6 ps
+  budget, and the offset row is missed.
+- **Top switch edges of about 60 ps at tt and 150 ps at ss_cold, and a shared
+  phase of about 220 ps.** The gate of a top switch carries about 300 fF and
+  is driven from VDD by a 24u/36u inverter. T0 is five gates, two more than
+  planned, so that the shared phase is no runt at ss_cold (attempt 7 below).
+  The shared window, from B's top switch closing to both opening, measured
+  216 ps at tt in the offset-terms study.
 - **Bias current 56 uA, not 30 uA,** for the level shift in the reference loop
   and the VCN follower.
 - **conversion_ns counts 6 ns after the trailing comparator** for the

@@ -41,7 +41,8 @@ C3, each checked as its row says.
    * - R4
      - serious
      - One comparator and 14 um2 units in the offset budget give 15.6 ps.
-     - Units of 35 um2 at Vov 0.3 V, comparator inputs of 10 um2 (20 um2
+     - Units of 80 um2 at Vov near 0.2 V (35 um2 in the first circuit),
+       comparator inputs of 10 um2 (20 um2
        loaded the ramp node with 110 fF, see the design notes), two
        comparators in the budget.
      - offset bench, 30 fixed-seed mismatch samples (still missed, pending)
@@ -95,7 +96,7 @@ C3, each checked as its row says.
      - conversion_ns counts 6 ns after the trailing comparator. The case
        held: with the comparator input the node carried about 300 fF and the
        trailing comparator fired 48.9 ns after precharge at 1.32 V. Units went
-       to 5 uA.
+       to 5 uA, and to about 5.5 uA once the core was extracted.
      - frame bench (conversion_ns)
    * - C3
      - moderate
