@@ -4,14 +4,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer layout convert test pytest signoff plots crossings mismatch offset-terms clean
+.PHONY: all sequencer layout convert test pytest signoff plots datasheet crossings mismatch offset-terms clean
 
 all: sequencer layout
 
 # BUILD
+# The sequencer instantiates the kit's clock gate, so its cell models come along.
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 build/rtl/putax_seq.vvp: rtl/putax_seq.sv rtl/putax_seq_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ rtl/putax_seq_cosim.sv rtl/putax_seq.sv
+	iverilog -g2012 -o $@ rtl/putax_seq_cosim.sv rtl/putax_seq.sv $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v
 
 sequencer: build/rtl/putax_seq.vvp
 
@@ -22,8 +24,15 @@ build/layout/ta_rampcore.gds: layout/ta_rampcore.tcl cells/ta_sinks.spice
 layout: build/layout/ta_rampcore.gds
 
 # MAIN JOB
-convert: sequencer layout
-	signoff sim signoff/putax.toml convert --corner tt
+# The request is read before anything is built, so a bad PUTAX_INPUT_PS or
+# PUTAX_CORNER is answered at once.
+PUTAX_CORNER ?= tt
+export PUTAX_CORNER
+
+convert:
+	@$(PYTHON) benches/convert.py --check
+	@$(MAKE) --no-print-directory sequencer layout
+	signoff sim signoff/putax.toml convert --corner $(PUTAX_CORNER)
 
 # TESTS
 pytest:
@@ -49,10 +58,19 @@ mismatch: layout
 offset-terms:
 	signoff run studies/offset_terms.toml -j 2
 
-# PLOTS, from the last signoff run and the drawn core
+# PLOTS AND DATASHEET, from a named sign-off run and the model records
+BUILD ?= build/signoff
+MODEL ?= build/studies/model
+
 plots: layout
-	$(PYTHON) doc/plot_transfer.py build/signoff/putax/spec/gain doc/transfer.png
+	$(if $(RUN),,$(error set RUN to the name of the sign-off run in $(BUILD)))
+	$(PYTHON) doc/plot_datasheet.py $(BUILD) "$(RUN)" --signoff-only
 	klayout -zz -r layout/snapshot.py -rd gds=build/layout/ta_rampcore.gds -rd out=doc/layout.png
+
+datasheet: plots
+	$(if $(MODEL_RUN),,$(error set MODEL_RUN to the name of the model records' run in $(MODEL)))
+	$(PYTHON) doc/tables.py $(BUILD) "$(RUN)"
+	$(PYTHON) doc/plot_datasheet.py $(BUILD) "$(RUN)" --model $(MODEL) --model-run "$(MODEL_RUN)"
 
 clean:
 	rm -rf build

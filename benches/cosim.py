@@ -52,6 +52,15 @@ def setup():
 def build_sequencer(bench):
     vvp = os.path.join(bench["folder"], "putax_seq.vvp")
     sources = [f"{bench['root']}/rtl/putax_seq.sv", f"{bench['root']}/rtl/putax_seq_cosim.sv"]
+
+    # The sequencer instantiates the kit's clock gate.
+    models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+    for name in ("sg13g2_stdcell.v", "sg13g2_udp.v"):
+        path = os.path.join(models, name)
+        if not os.path.isfile(path):
+            raise BenchError(f"missing cell model {path} (PDK_ROOT)")
+        sources.append(path)
+
     result = subprocess.run(["iverilog", "-g2012", "-o", vvp] + sources, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(vvp):
         raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")

@@ -1,8 +1,15 @@
 #!/usr/bin/env python3
 import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import cosim
 from cosim import BenchError, frame_start, pair
+
+sys.path.insert(0, os.getcwd())
+from benches.blocks import BlockError, run_blocks  # noqa: E402
+from benches.blocks import environment as block_environment  # noqa: E402
+from putax.model import Model, ModelError  # noqa: E402
 
 SETTLE = 80
 IDEAL = [20, -20, 80, -80, 180, -180]
@@ -70,11 +77,31 @@ def sync_deck(bench, vvp):
     return cosim.deck(bench, vvp, "system_sync", ina, inb, stop, sync=sync), stop, ina, inb
 
 
+def model_right(reading, expected, dt):
+    """True when a normal frame reads the right sign and a count within one of the model's."""
+    if reading is None or reading[1] is None:
+        return False
+    _, sign, count, _ = reading
+    return sign == (1 if dt > 0 else 0) and abs(count - expected.count) <= 1
+
+
+def describe_model(reading):
+    return f"model sign {reading.sign}, count {reading.count}, over {reading.over}"
+
+
 def main():
     bench = cosim.setup()
     vvp = cosim.build_sequencer(bench)
     decks = [ideal_deck(bench, vvp), special_deck(bench, vvp), sync_deck(bench, vvp)]
-    logs = cosim.simulate_all([(path, stop) for path, stop, _, _ in decks])
+
+    # The model's block runs share the two simulation slots with the decks.
+    try:
+        with ThreadPoolExecutor(max_workers=cosim.MAX_PARALLEL) as pool:
+            runs = [pool.submit(cosim.simulate, path, stop) for path, stop, _, _ in decks]
+            model = Model(run_blocks(block_environment(), pool))
+            logs = [run.result() for run in runs]
+    except (BlockError, ModelError) as error:
+        raise BenchError(f"model: {error}")
     ideal, special, synced = (cosim.readings(cosim.read_vcd(path[:-3] + ".vcd")) for path, _, _, _ in decks)
 
     # The sources are exact. What the pins show beyond them is kickback from the IP into its drivers.
@@ -84,12 +111,17 @@ def main():
     # IDEAL INPUTS
     print(cosim.describe(f"settle frame, {SETTLE:+d} ps", cosim.reading_for(ideal, frame_start(0))))
     ideal_errors = 0
+    model_errors = 0
     for index, dt in enumerate(IDEAL, start=1):
         reading = cosim.reading_for(ideal, frame_start(index))
+        expected = model.reading(*pair(dt))
         right = cosim.converts_right(reading, dt)
+        agrees = model_right(reading, expected, dt)
         ideal_errors += not right
-        print(cosim.describe(f"frame {index}, {dt:+d} ps, model {cosim.model_count(dt):.2f}", reading)
-              + ("" if right else ", wrong"))
+        model_errors += not agrees
+        print(cosim.describe(f"frame {index}, {dt:+d} ps, ideal count {cosim.model_count(dt):.2f}, "
+                             f"{describe_model(expected)}", reading)
+              + ("" if right else ", wrong") + ("" if agrees else ", off the model"))
 
     # SPECIAL CASES
     special_errors = 0
@@ -99,7 +131,8 @@ def main():
         over_right = case is not None and case[3] == 1
         follow_right = cosim.converts_right(follow, FOLLOW)
         special_errors += not (over_right and follow_right)
-        print(cosim.describe(f"{label}", case) + ("" if over_right else ", OVER missing"))
+        print(cosim.describe(f"{label}, {describe_model(model.reading(*SPECIAL[number][1]))}", case)
+              + ("" if over_right else ", OVER missing"))
         print(cosim.describe(f"{FOLLOW:+d} ps after {label}", follow) + ("" if follow_right else ", wrong"))
 
     # SYNC
@@ -116,6 +149,7 @@ def main():
         print(cosim.describe(f"frame {number} after SYNC, {dt:+d} ps", reading) + ("" if right else ", wrong"))
 
     print(f"ideal_errors = {ideal_errors}")
+    print(f"model_errors = {model_errors}")
     print(f"special_errors = {special_errors}")
     print(f"sync_errors = {sync_errors}")
 

@@ -380,6 +380,41 @@ signoff/pending as its own row. The units' own mismatch cannot explain it,
 so the steering (the split and the end of the shared phase, both of which set
 the charge difference) is the place to look, as for the offset.
 
+Sequencer, logic bench and flow
+-------------------------------
+
+The logic bench (``benches/logic.py``) plays comparator edges into the RTL in
+Icarus and checks every SIGN, COUNT, OVER and VALID. The edges come from the
+model with its design values (``design_parameters``), and the expected
+reading from ``putax/sequencer.py``, which restates the RTL's sampling
+cycles. An input whose comparator edge would land within 200 ps of a
+sampling clock edge has its frame's edge centre moved in 250 ps steps, so
+every expected value is exact. The run holds 49 whole frames: the
+function's inputs, ten more from 5 to 200 ps, 0.5 ns and 5 ns of each sign,
+missing edges, edges in precharge, frames that free-run at the wrong phase
+before SYNC, and a reset in the middle of a frame.
+
+- **Slips tried on copies of the RTL** (run folder, not kept): VALID a cycle
+  early, a restart on the SYNC level, a one-stage SYNC edge detector, PRE one
+  cycle long, OVER without the B flag and a count that does not saturate were
+  all caught. Sampling SIGN from the raw WINA was not, because a zero-delay
+  RTL simulation cannot show a synchroniser missing. The window counter left
+  uncleared by precharge is the planted fault ``window_not_cleared``.
+- **Reset test** (``rtl/tb/putax_seq_reset_tb.sv``): inputs start unknown,
+  RSTN falls from unknown, and PRE, SIGN, COUNT, OVER and VALID are checked at
+  every clock edge through the first frame. With COUNT left without its reset
+  (``tests/cases/logic_count_without_reset.patch``, applied by a pytest to a
+  copy) it counts 224 unknowns.
+- **Flow** (``benches/flow.py``, ``flow/``): the stock ORFS flow on the
+  ihp-sg13g2 platform with CORNERS = slow fast, the 5% derate in the SDC,
+  HOLD_SLACK_MARGIN 0.1 ns, CTS clusters of 8, and the tracks on the cell
+  grid. Slack is timed again by OpenSTA on the final netlist and SPEF at each
+  corner. The flow's extraction has one RC corner, so both slack corners use
+  the nominal SPEF. Violations count detailed-routing DRC, antenna nets and
+  pins, and the kit's KLayout DRC on the final GDS. KLayout's global density
+  and coverage rules are printed but not counted, because they are fill
+  rules for a whole chip, which a 114 um block alone cannot meet.
+
 Limits still missed
 -------------------
 
@@ -445,6 +480,50 @@ comparators this adds up to the 5.5 ps sigma seen. Attempts, offset bench:
 
 The second circuit took the larger units (80 um2) of that plan; its offset
 is the 19.3 ps above.
+
+Power (0.9 mW at 20 MS/s, 1.2 V and 27 C)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power bench adds the analog part on transistors (0.6955 mW, ramp core
+extracted) to the routed sequencer's power, which OpenSTA reports from the
+flow's netlist and SPEF with the typical Liberty and the activity of the same
+whole-circuit run (the run's sequencer inputs replayed on the routed netlist
+in Icarus). The analog part alone leaves 0.2045 mW, against 0.25 mW in the
+plan. A study deck that gives each part its own supply
+(``studies/power_parts.toml``, schematic, cells of commit 3a52ec1) splits it
+as 440.7 uW for the 64 IB1 units (5.74 uA each), 13.8 uW for IB2, 64.4 uW
+bias, 12.0 uW IREF, 67.3 uW comparators, 24.1 uW divider, 63.5 uW gating and
+drivers and 5.6 uW arbiter and buffers. The unit current is set by the frame
+at ss_cold after extraction (see the drawn core), so IB1 cannot fall back to
+the plan's 4 uA.
+
+Attempts, ``signoff sim signoff/putax.toml power --corner tt`` with the flow
+bench for slack (worst of slow and fast, setup / hold), run in a copy of the
+repository:
+
+1. Stock flow with CTS buffers of size 2: sequencer 0.9802 mW, power_mw
+   1.6758 (slack 0.265 / 0.125 ns). The 26 flip-flops on the 500 MHz clock
+   take 0.79 mW and the clock tree 0.15 mW.
+2. PRE, VALID, the WINA synchroniser, SIGN, COUNT, OVER and the window
+   counter on clocks from the kit's latch-based gate (sg13g2_slgcp_1), each
+   enable high on every edge where its register would change: 0.7398 mW,
+   power_mw 1.4354 with the stock clock tree, which grew from 0.151 to
+   0.233 mW because CTS built a tree under every gate. With the tree built
+   on the free-running clock alone and no insertion-delay balancing:
+   0.6618 mW, power_mw 1.3573 (0.349 / 0.108 ns).
+3. The upper three bits of the frame counter and the SYNC edge detector on
+   gates of their own, redundant data enables removed and CTS buffers of
+   size 1: 0.5590 mW, power_mw 1.2545 (0.216 / 0.109 ns). Kept.
+
+Of the 0.559 mW, the eight flip-flops that must see every clock edge (the
+TOUTA, TOUTB and SYNC synchronisers and the two lower frame counter bits)
+take 0.264 mW, more than the 0.2045 mW left. OpenSTA counts 26 uW for an
+idle sg13g2_dfrbpq_1 at 500 MHz because it adds the Liberty's unconditional
+CLK table to the state-dependent one. An ngspice run of the kit's flip-flop
+netlist gave 9.9 uW (run folder, not in the repository). Even at that
+figure the row needs the analog part to fall by about 0.1 mW, which the
+unit current does not allow, so the row is out of reach for this
+architecture and stays pending with 1.2545 mW.
 
 Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -8,6 +8,10 @@ built into the schematic, and the last column names the bench or test that would
 show the fault if it came back. A second reading of the plan raised cases C1 to
 C3, each checked as its row says.
 
+R16 was found by the power bench once the flow existed, and R17 by the logic
+bench while the sequencer's clock gates were added for R16. The clock gates
+were not given a separate review reading.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 10 34 28 22
@@ -154,3 +158,26 @@ C3, each checked as its row says.
      - gain bench (gain_zero); tests/test_fit.py checks the 6.7% per
        picosecond on a synthetic line.
 
+   * - R16
+     - serious
+     - The plan gives the sequencer 0.25 mW, but in the flow's power report
+       (OpenSTA, typical Liberty) its 26 flip-flops on the 500 MHz clock take
+       0.79 mW and the whole routed sequencer 0.98 mW, so power_mw is
+       1.68 mW against 0.9 mW.
+     - Registers that change on a few edges of the frame run on clocks from
+       the kit's latch-based clock gate (five gates), and the clock tree is
+       built on the free-running clock alone: 0.559 mW. The row is still
+       missed and stays pending (design notes, power).
+     - power bench (power_mw, pending)
+   * - R17
+     - serious
+     - A clock gate whose enable misses an edge on which its register would
+       change freezes that register. A SYNC edge detector gate that never
+       rearmed passed a logic bench with one SYNC cut.
+     - Each enable is written from the register's next state. The logic
+       bench cuts the frame with SYNC twice at the wrong phase. A random
+       comparison of the gated RTL against the ungated one (2,000,000
+       cycles, seed 7, run outside the repository) gave no mismatch, and
+       four deliberately broken enables each gave mismatches.
+     - logic bench (logic_bench); flow bench (setup and hold slack, which
+       include each gate's setup and hold on its enable)

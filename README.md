@@ -103,9 +103,16 @@ means every failing item is on the pending list.
 
 Two commands:
 
-- `make convert` runs one whole-circuit conversion at tt (the analog blocks on
-  transistors, the sequencer in co-simulation) and prints the sign and the
-  count. The input is 100 ps with A leading; set `PUTAX_INPUT_PS` for another.
+- `make convert` runs one whole-circuit conversion (the analog blocks on
+  transistors, the sequencer in co-simulation) and prints the circuit's sign,
+  count and OVER beside the model's count for the same input, from the model's
+  own block runs at the same corner. The input is `PUTAX_INPUT_PS` in ps
+  (decimal, positive when INA leads, default 100, at most 4000 either way so
+  that both edges fall 8 to 12 ns into the frame) and the corner is
+  `PUTAX_CORNER` (tt, ss_cold or ff_hot, default tt), for example
+  `make convert PUTAX_INPUT_PS=-12.5 PUTAX_CORNER=ss_cold`. A value that is not
+  a number or lies outside the frame is refused with one line naming the
+  variable, before anything is built.
 - `make test` runs the tests: pytest, then `signoff run`, whole, on each
   configuration in `signoff/`. It draws the core first (`make layout`, Magic).
 
