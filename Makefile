@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sequencer layout convert test pytest signoff plots datasheet crossings mismatch offset-terms clean
+.PHONY: all sequencer layout convert test pytest signoff plots datasheet crossings mismatch offset-terms model-records clean
 
 all: sequencer layout
 
@@ -57,6 +57,14 @@ mismatch: layout
 
 offset-terms:
 	signoff run studies/offset_terms.toml -j 2
+
+# Each records run holds two simulations, so the corners and samples run one at a time.
+model-records: layout
+	signoff sim studies/model.toml records --corner tt --samples 0 -j 1 --out build/studies/model/tt
+	signoff sim studies/model.toml records --corner ss_cold --samples 0 -j 1 --out build/studies/model/ss_cold
+	signoff sim studies/model.toml records --corner ff_hot --samples 0 -j 1 --out build/studies/model/ff_hot
+	signoff sim studies/model.toml records --corner tt --samples $(SAMPLES) -j 1 --out build/studies/model/samples
+	$(PYTHON) studies/model_records.py --collect build/studies/model/samples build/studies/model/offset_spread.csv
 
 # PLOTS AND DATASHEET, from a named sign-off run and the model records
 BUILD ?= build/signoff

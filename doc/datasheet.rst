@@ -218,18 +218,20 @@ ngspice has no periodic noise analysis.
 
 .. include:: electrical.rst
 
-A row shown as "not built yet" has no bench in that run, or a bench that
-ran and does not print the row's figure yet, and it stands in the pending
-list. The spread of the gain over mismatch is under "Limits still missed".
+Every row of the specification has a figure in that run. The logic and flow
+rows come from the RTL and the routed sequencer, which signoff marks
+"configured". The spread of the gain over mismatch is under "Limits still
+missed".
 
 Power
 -----
 
 The specification counts power at 20 MS/s, 1.2 V and 27 C, as the analog part
 on transistors plus the routed sequencer from the flow's power report. The
-power bench gives 0.6955 mW for the analog part (CI run of .ci/run on a clean
-clone of 3a52ec1, extracted core, 80 ps frames). The sequencer's part waits
-for the flow and is not known yet.
+power bench gives 1.2545 mW: 0.6955 mW for the analog part (extracted core,
+80 ps frames) and 0.559 mW for the routed sequencer, which OpenSTA reports
+with the typical Liberty and the activity of the same whole-circuit run (CI
+run of .ci/run on a clean clone of fcd1bd5). The limit of 0.9 mW is missed.
 
 We split the analog part with a study deck that puts each part on a supply of
 its own and reads the sink currents in series with X1, X2A and X2B
@@ -282,9 +284,12 @@ units run at 5.74 uA in this study. The three top switch gates (about 300 fF
 each, charged once a frame) account for about 26 uW of the gating logic's
 share by C·V²·f.
 
-Against the 0.9 mW limit the analog part leaves 0.204 mW for the sequencer,
-while the plan budgets 0.25 mW for it. The power row is therefore at risk
-until the flow reports the sequencer's power.
+The sequencer runs its registers that change on only a few edges of the frame
+from five of the kit's clock gates. Of its 0.559 mW, the eight flip-flops that
+see every 500 MHz edge (the TOUTA, TOUTB and SYNC synchronisers and the two
+lower frame counter bits) take 0.264 mW in OpenSTA's report, more than the
+0.2045 mW that the analog part leaves. The design notes give the attempts and
+the reason why the row is out of reach for this architecture.
 
 Plots
 -----
@@ -292,21 +297,24 @@ Plots
 .. figure:: transfer.png
 
    Transfer and input-referred residuals of each sign's line fit at the three
-   corners (gain bench, CI run of .ci/run on a clean clone of 3a52ec1). The
+   corners (gain bench, CI run of .ci/run on a clean clone of fcd1bd5). The
    dashed lines are 1% of full scale. Drawn by ``doc/plot_datasheet.py``.
 
 .. figure:: offset.png
 
    Offset over the 30 fixed-seed mismatch samples of the offset bench at tt
-   (CI run of .ci/run on a clean clone of 3a52ec1), with the model's spread
-   over its own samples once the model records exist. The dotted lines are
-   the mean plus and minus three sigma, the dashed lines the 15 ps limit.
+   (CI run of .ci/run on a clean clone of fcd1bd5), with the model's offset
+   over 30 fixed-seed samples of its own block runs (model records on the
+   files of fcd1bd5, mean 1.60 ps, sigma 7.77 ps). The dotted lines are the
+   bench's mean plus and minus three sigma, the dashed lines the 15 ps limit.
 
 .. figure:: thresholds.png
 
-   Count against input from the model at the three corners (``make
-   model-records``). The dots are the inputs at which each count is first
-   reached. Drawn by ``doc/plot_datasheet.py`` with the model records.
+   Count against input from the model at the three corners (model records on
+   the files of fcd1bd5, the commands of ``make model-records``). The dots are
+   the inputs at which each count is first reached, for example 15.6, 55.5,
+   90.9 and 122.4 ps for counts 1 to 4 at tt with INA leading. The clock phase
+   is that of the benches, with the edges centred 10 ns into the frame.
 
 .. figure:: layout.png
 
@@ -318,9 +326,10 @@ Plots
 Limits still missed
 -------------------
 
-The rows below are missed or open in the CI run of .ci/run on a clean clone
-of 3a52ec1, unless another run is named. The design notes keep the attempts
-at the nonlinearity and the offset.
+The rows below are missed in the CI run of .ci/run on a clean clone of
+fcd1bd5, unless another run is named. The design notes keep the attempts at
+the nonlinearity, the offset and the power, which analysis there shows out of
+reach for this circuit and sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -369,17 +378,12 @@ at the nonlinearity and the offset.
      - 0.5 ps rms
      - Estimate from .noise. The stretch row gates nothing.
    * - Power
-     - 0.6955 mW for the analog part alone
+     - 1.2545 mW at tt (analog 0.6955 mW, routed sequencer 0.559 mW)
      - 0.9 mW
-     - Open. The sequencer's power needs the flow.
-   * - Model gain, function against the model
-     - not built yet
-     - 1%, 0 errors
-     - Open. The Python model is not written yet.
-   * - Sequencer bench, reset test, flow
-     - not built yet
-     - 0 failures, 0 unknowns, 0 violations, slack at least 0
-     - Open. The logic bench and the flow script are not written yet.
+     - The IB1 units alone take 0.44 mW at the unit current that the frame
+       needs at ss_cold, and the eight flip-flops on the free-running
+       500 MHz clock take 0.264 mW in OpenSTA's report. Three attempts in
+       the design notes.
 
 Two margins met at the corners are thin at the crossings of the
 specification's ranges (``make crossings`` on commit 07447cd): headroom is

@@ -380,6 +380,58 @@ signoff/pending as its own row. The units' own mismatch cannot explain it,
 so the steering (the split and the end of the shared phase, both of which set
 the charge difference) is the place to look, as for the offset.
 
+The model
+---------
+
+``putax/model.py`` takes its parameters from block runs of the extracted ramp
+core with its bias and gating logic (``benches/blocks.py``), made by each
+bench that needs them at its own corner: DC sweeps of IB1 and IB2 into a
+forced ramp node and the node capacitance against voltage (statics), ramps
+through VTH for the comparator delay against slope and the kick on VTH
+(comparators), and one transient per input of the real gating and switches
+on the real nodes, read 3 ns after the second edge (steering). The output is
+the extra charge that the leading node loses before the slow ramp, divided by
+IB2 at the node's own voltage with C(V) integrated, plus each comparator's
+delay at its slope and the first comparator's kick on the second.
+
+A model from the static terms alone (IB1/IB2 at the same node voltage, 64.08
+at tt, 64.14 at ss_cold and 64.28 at ff_hot) misses the transistors by 1.9%,
+2.7% and 1.6%. The missing term is the charge that X1 and the intermediate
+nodes take and give back at each hand-over, which only the steering run
+shows. Attempts, model gain against the gain bench (signoff sim on the
+working tree of 3a52ec1 with the model's files):
+
+1. Static terms only: 1.9, 2.7 and 1.6% off at tt, ss_cold and ff_hot.
+2. Steering run with the nodes held by sources: 61.07 and 61.75 at tt,
+   about 3% low. Holding the nodes apart to read the split gave 58.1 and
+   57.7.
+3. Real nodes, back-to-back frames: 61.35 and 62.01 at tt. The bias lines
+   carry charge from frame to frame.
+4. One fresh transient per input: 61.98 and 62.68 at tt.
+5. The kick measured with the first node held low until the second
+   comparator has fired: 62.66 and 63.26 at tt, 64.57 and 65.04 at
+   ss_cold, 63.56 and 64.13 at ff_hot.
+6. The slow-state capacitance taken on a falling ramp at the real slope,
+   because the comparator load near VTH is about 3% above what a slow
+   up-and-down ramp gives: 62.55 and 63.15 at tt, 64.63 and 65.09 at
+   ss_cold.
+7. Nodes read 3 ns after the second edge instead of 1.5 ns: model_error_pct
+   0.11, 0.33 and 0.59% (CI run of .ci/run on a clean clone of fcd1bd5).
+
+The model's comparator edges at the sequencer land 0.13 to 0.3 ns earlier
+than the transistors' at ff_hot, because the 60 ps of the two buffer stages
+is an estimate, not a block run. The counts stay within one (model_errors 0
+at every corner). The model's other figures from the same block runs (model
+records, the commands of ``make model-records`` on the files of fcd1bd5):
+inl_pct 1.14, 1.73 and 1.05% against the bench's 1.17, 1.84 and 0.80%, and
+jitter 0.543, 0.483 and 0.594 ps (estimates from .noise) against 0.540,
+0.480 and 0.590 ps. Over 30 fixed-seed samples of its block runs at tt the
+model's offset has a mean of 1.60 ps and a sigma of 7.77 ps (offset bench
+6.39 ps), and its gain a sigma of 1.55 (A leading) and 1.42 (B leading),
+close to the 1.60 and 1.38 of ``make mismatch``. The block runs therefore
+hold the cause of the gain spread, and the model's samples are where to
+trace it term by term for the gain_mismatch row.
+
 Sequencer, logic bench and flow
 -------------------------------
 

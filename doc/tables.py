@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot")
-SOURCES = {"schematic": "schematic", "layout": "extracted"}
+SOURCES = {"schematic": "schematic", "layout": "extracted", "configured": "RTL or routed netlist"}
 NOT_BUILT = "not built yet"
 
 
@@ -253,7 +253,7 @@ def table_rows(build):
         # The power bench prints the two parts of power_mw beside it.
         if row.name == "power":
             log = os.path.join(build, "putax", "spec", "power", "tt", "command.log")
-            marks = {entry[3] for entries in data["values"].values() for entry in entries}
+            marks = {entry[3] for entry in data["values"]["power"]}
             if len(marks) != 1:
                 raise TableError(f"putax/spec/values.csv mixes netlists {sorted(marks)}, so the power bench's is unknown")
             mark = marks.pop()

@@ -45,43 +45,63 @@ IB2 to their nodes, so no steering window is shorter than T0.
 ## Results
 
 The ramp core (sinks, switches, capacitors, divider, comparators) is drawn and
-every row below is simulated with it extracted (capacitance only). The bias,
-the gating logic and the arbiter are still schematics. All figures come from
-the CI run of `.ci/run` (`make test`) on a clean clone of commit 07447cd
+every analog row below is simulated with it extracted (capacitance only). The
+bias, the gating logic and the arbiter are still schematics. All figures come
+from the CI run of `.ci/run` (`make test`) on a clean clone of commit fcd1bd5
 with an empty HOME, read from its `build/signoff/*/spec/values.csv` and its
 bench logs. signoff marks the putax rows "schematic" because the bias and the
-gating logic are schematics; the drawn core's own configuration marks the
-same headroom figures "layout". Open rows, with their reasons, are listed in
-`signoff/pending`.
+gating logic are schematics, and the drawn core's own configuration marks the
+same headroom figures "layout". The logic and flow rows come from the RTL and
+the routed sequencer. Open rows, with their reasons, are listed in
+`signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives the full
+electrical table.
 
 | row | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
 | gain_pos | 62.91 | 65.35 | 63.28 | 61.44 to 66.56 | met |
 | gain_neg | 63.59 | 65.90 | 63.96 | 61.44 to 66.56 | met |
-| gain over 30 mismatch samples (`make mismatch` on the same commit), mean plus and minus three sigma | pos 58.2 to 67.7, neg 59.5 to 67.8 | | | 61.44 to 66.56, untrimmed | missed, pending |
-| nonlinearity | 1.17 % | 1.84 % | 0.80 % | at most 1 % | missed, pending |
-| offset (mean plus three sigma, 30 samples) | 19.3 (mean 0.08, sigma 6.39) ps | | | within 15 ps | missed, pending |
+| model_gain (model against transistors, worse sign) | 0.11 % | 0.33 % | 0.59 % | at most 1 % | met |
+| function (model_errors) | 0 | 0 | 0 | 0 | met |
 | function_tt (ideal_errors) | 0 | | | 0 | met |
+| nonlinearity | 1.17 % | 1.84 % | 0.80 % | at most 1 % | missed, pending |
+| offset (mean plus three sigma, 30 samples) | 19.3 ps | | | within 15 ps | missed, pending |
 | memory | 0.046 % | 0.039 % | 0.008 % | at most 1 % | met |
 | headroom at 1.08 V | 64.3 mV | 55.5 mV | 65.0 mV | at least 0 | met |
 | frame at 1.32 V (conversion_ns) | 46.36 ns | 48.07 ns | 45.61 ns | at most 50 ns | met |
-| jitter (estimate from .noise) | 0.540 ps | 0.480 ps | 0.590 ps | at most 0.5 ps (stretch) | missed at tt and ff_hot, gates nothing |
+| power (analog 0.6955 mW on transistors, routed sequencer 0.559 mW from the flow's power report) | 1.2545 mW | | | at most 0.9 mW | missed, pending |
+| logic_bench (failures) | 0 | | | 0 | met |
+| logic_reset (unknown outputs) | 0 | | | 0 | met |
+| flow_violations | 0 | | | 0 | met |
+| flow_setup (worst of slow and fast, 5% derate) | 0.216 ns | | | at least 0 | met |
+| flow_hold (worst of slow and fast, 5% derate) | 0.109 ns | | | at least 0 | met |
+| jitter (estimate from .noise, stretch) | 0.540 ps | 0.480 ps | 0.590 ps | at most 0.5 ps | missed at tt and ff_hot, gates nothing |
 | gain within 2% (stretch) | met | 65.35 and 65.90 | met | 62.72 to 65.28 | missed at ss_cold, gates nothing |
 | gain_zero (own stretch row) | 71.2 | 74.4 | 76.1 | 61.44 to 66.56 | missed, gates nothing |
-| analog power (power_mw waits for the flow) | 0.6955 mW | | | 0.9 mW in all | open, pending |
 | sync_recovery (own row) | 0 | 0 | 0 | 0 | met |
 | special_cases (own row) | 0 | 0 | 0 | 0 | met |
 | headroom, drawn core alone (putax_core) | 64.3 mV | 55.5 mV | 65.0 mV | at least 0 | met |
+| gain over 30 mismatch samples (`make mismatch` on commit 07447cd), mean plus and minus three sigma | pos 58.2 to 67.7, neg 59.5 to 67.8 | | | 61.44 to 66.56, untrimmed | missed, pending (own row) |
 
 The drawn core passes DRC and LVS in `signoff run signoff/putax_core.toml`;
-its area is 24,860 um2. Both planted faults are caught in the same run of
+its area is 24,860 um2. The four planted faults are caught in the same run of
 `signoff/putax.toml`: a minimum-size driver for ABN fails the headroom row,
-and the RB wire taken the long way round in the layout fails the frame row.
+the RB wire taken the long way round in the layout fails the frame row, the
+IB2 unit of A drawn with l=9u fails gain_pos, and the window counter left
+uncleared by precharge fails the logic bench. In a run of the gain bench on a
+copy with the IB2 patch applied (tt, outside CI) the transistors' gain with A
+leading fell to 57.65 and the model's to 57.55. The CI wall time was 1,499 s with a model study running on
+the same machine.
+
+Nonlinearity, offset and power are missed after at least three recorded
+attempts each (`doc/design_notes.rst`), and the analysis there shows them out
+of reach for this circuit and sequencer, so they stand unmet with their best
+figures.
 
 ![Transfer and residuals at three corners](doc/transfer.png)
 
-The plot is drawn by `doc/plot_transfer.py` (`make plots`) from the gain bench
-logs of that run. The dashed lines on the right are 1% of full scale.
+The plot is drawn by `doc/plot_datasheet.py` (`make plots RUN=...`) from the
+gain bench logs of that run. The dashed lines on the right are 1% of full
+scale.
 
 ![The drawn ramp core](doc/layout.png)
 
@@ -89,9 +109,6 @@ The core as drawn by `layout/ta_rampcore.tcl`, pictured by
 `layout/snapshot.py` (`make plots`). The sink array is at the bottom, the
 switches with the dump on the axis above it, the comparators and capacitors at
 the top.
-
-The model, the logic bench and the flow are not built yet, so their rows are
-open.
 
 ## Using it
 
@@ -118,7 +135,7 @@ Two commands:
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
-Three studies run outside CI and are recorded in `doc/design_notes.rst`:
+These studies run outside CI and are recorded in `doc/design_notes.rst`:
 
 - `make crossings` runs the short benches and the gain bench at the crossings
   of the specification's ranges (ss at -40 C and 1.32 V, ff at 125 C and
@@ -128,6 +145,13 @@ Three studies run outside CI and are recorded in `doc/design_notes.rst`:
   (`SAMPLES=3` for a quick check).
 - `make offset-terms` measures each term of the offset budget with 30
   fixed-seed samples of its block.
+- `make model-records` runs the model's block runs at tt, ss_cold and ff_hot
+  and writes the transfer over 1,000 inputs from -250 to 250 ps and the count
+  thresholds for each, then the model's offset over 30 fixed-seed samples at
+  tt (about an hour).
+- `make datasheet RUN=... MODEL_RUN=...` writes `doc/electrical.rst` and the
+  datasheet plots from a sign-off build folder (`BUILD`, default
+  `build/signoff`) and the model records, each named in the captions.
 
 ## Ports
 
@@ -151,10 +175,11 @@ Three studies run outside CI and are recorded in `doc/design_notes.rst`:
 |---|---|
 | `cells/` | one block a file: `ta_bias`, `ta_sinks` (written by `gen_sinks.py`), `ta_switch`, `ta_ramp`, `ta_comp` (these four make up the drawn `ta_rampcore`), `ta_steer` (the gating logic), `ta_arbiter`; `ta_core` and `putax` are the levels above |
 | `layout/` | the Magic script that draws `ta_rampcore` into `build/layout/`, and the script for its picture |
-| `rtl/` | the sequencer and its single-vector wrapper for d_cosim |
+| `rtl/` | the sequencer, its single-vector wrapper for d_cosim, and in `rtl/tb/` the logic bench's player and the reset test |
+| `flow/` | the ORFS configuration, SDC and OpenSTA scripts of the routed sequencer |
 | `benches/` | one bench for each row of the specification, plain decks where possible |
-| `putax/` | the gain fit and the noise arithmetic that the benches use |
+| `putax/` | the model (`model.py`), the sequencer's reading of a frame, the gain fit and the noise arithmetic |
 | `tests/` | pytest cases; synthetic inputs in `tests/cases/`; the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`putax`, kind models, and `putax_core`, the drawn core), their locked limits and the pending list |
-| `studies/` | the crossings, mismatch and offset-term studies, outside CI |
-| `doc/` | design notes and the design review |
+| `studies/` | the crossings, mismatch, offset-term, model-record and power-split studies, outside CI |
+| `doc/` | the datasheet, design notes and the design review, and the scripts that write the datasheet's table and plots |
