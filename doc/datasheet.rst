@@ -13,8 +13,9 @@ Operation
 ---------
 
 Putax is an open-loop dual-slope time amplifier. Two ramp nodes, RA and RB,
-each carry a 200 fF MIM capacitor (about 345 fF with the comparator input and
-the extracted wiring) and are precharged to VDD while PRE is high. The leading
+each carry a 200 fF MIM capacitor (370 fF at VTH and 424 fF at VDD with the
+comparator input and the extracted wiring, from the model's block runs at tt
+in the CI run of .ci/run on a clean clone of fcd1bd5) and are precharged to VDD while PRE is high. The leading
 node is discharged by IB1 until the other edge arrives. Then both nodes are
 discharged by IB2, on the same slope, and a comparator on each node fires when
 it crosses VTH = 2/3 VDD. The leading node is lower by IB1·dt/C, so it crosses
@@ -22,7 +23,7 @@ earlier by (IB1/IB2)·dt = 64·dt. To first order the gain does not depend on C,
 VDD or VTH.
 
 The currents come from one common-centroid array of 66 unit sinks (w=8u
-l=10u, about 5.7 uA each at tt). IB1 is 64 units on the common drain X1, and
+l=10u, 5.74 uA each at tt in the power-split study below). IB1 is 64 units on the common drain X1, and
 each IB2 is one unit on X2A or X2B. Every unit conducts at all times, so no
 unit leaves saturation and the bias lines see no charge steps. Steering is
 done above the units:
@@ -36,7 +37,8 @@ done above the units:
   the ramp voltages.
 - **IB1 is split-phase.** The first edge closes its branch before the dump
   opens. From the second edge, IB1 is shared by both nodes for a fixed T0
-  (five gates, a shared window of about 220 ps at tt). After T0 one common
+  (five gates, a shared window of 216 ps at tt in ``make offset-terms`` on
+  commit 07447cd). After T0 one common
   signal (AB) sends IB1 to the dump and both IB2 to their nodes. No steering
   window is therefore shorter than T0, and the shared phase adds the same
   charge to both nodes.
@@ -156,7 +158,8 @@ frame at 500 MHz.
      - SIGN, COUNT and OVER are registered, and VALID is high for this cycle.
 
 The frame row measures a full-scale conversion, precharge included, at
-48.07 ns in its slowest corner (ss_cold at 1.32 V), inside the 50 ns frame.
+48.07 ns in its slowest corner (ss_cold at 1.32 V), inside the 50 ns frame
+(CI run of .ci/run on a clean clone of fcd1bd5).
 
 Usage
 -----
@@ -184,8 +187,9 @@ in CLK periods, rounded by the sampling phase, so one count is 2 ns at the
 output and about 31 ps at the input. The function_tt row holds COUNT within
 one of 64·dt/2 ns for inputs of 20, 80 and 180 ps of each sign.
 
-**Over range.** OVER is set when COUNT reaches 8 (from about 220 to 250 ps at
-the input, depending on the clock phase) or when a comparator has not fired
+**Over range.** OVER is set when COUNT reaches 8 (at 243.0 ps at tt, 219.8 ps
+at ss_cold and 241.1 ps at ff_hot with INA leading, in the model records on
+the files of fcd1bd5 with the benches' clock phase) or when a comparator has not fired
 by cycle 22. The second case covers an interval longer than the frame allows
 and a missing edge. COUNT saturates at
 8 and SIGN still names the edge that came first. The frame after an

@@ -142,6 +142,37 @@ Co-simulation
   ("timestep too small"); ``tran 200p`` with extra PWL corners after each input
   edge runs cleanly, and the benches check the final time reached.
 
+Model and sequencer
+~~~~~~~~~~~~~~~~~~~
+
+- **Model 1.6 to 2.7% off on static terms alone.** IB1/IB2 at the same node
+  voltage gave 64.08, 64.14 and 64.28 against the bench's 62.9 to 65.9. The
+  charge that X1 and the intermediate nodes take and give back at each
+  hand-over sets the rest, and no static run shows it. Fix: a steering block
+  run of the real gating and switches on the real nodes, one fresh transient
+  per input (attempts under "The model").
+- **0.5 ns read as count 7 without OVER by the design-value model.** With a
+  fixed 2 ns comparator delay the leading comparator fired at 12.2 ns, too
+  late to count as over-range, while the transistors set OVER (special_cases).
+  Fix: the design comparator delay falls with the square root of the ramp
+  slope, so a node driven by IB1 fires within its window (logic bench).
+- **Routed sequencer 0.98 mW** in the flow's power report (power bench), four
+  times the plan. Fix: five kit clock gates and a clock tree on the free-
+  running clock (0.559 mW); the row is still missed (see power below).
+- **Clock tree under every gate.** With the gates in and the stock CTS
+  settings the tree rose from 0.151 to 0.233 mW, because CTS built a root and
+  leaves under each gate and added delay buffers to balance them. Fix: the
+  tree is built on the free-running clock alone with no insertion-delay
+  balancing and no dummy loads (flow/config.mk).
+- **A SYNC edge-detector gate that never rearmed passed the logic bench,**
+  which cut the frame with SYNC only once. Fix: each enable is written from
+  its register's next state, and the bench cuts the frame twice at the wrong
+  phase; a pytest keeps that case.
+- **The first model-records run started all 30 samples at once** (eight
+  ngspice runs on the machine) because the study's sample rows take
+  signoff's default parallelism. Fix: ``make model-records`` runs the
+  corners with ``--samples 0`` and every run with ``-j 1``.
+
 Known limits of the first cut
 -----------------------------
 
