@@ -58,7 +58,7 @@ mismatch: layout
 
 # Each ledger run holds three simulations, so the conditions and samples run one at a time.
 ledger: layout
-	signoff sim studies/ledger.toml ledger --corner tt,ss_cold,ss_cold_high,ff_hot_low --samples 0 -j 1 --out build/studies/ledger
+	signoff sim studies/ledger.toml ledger --corner tt,ss_cold,ss_cold_high,ff_hot_low,tt_hot_high,ss_hot_high --samples 0 -j 1 --out build/studies/ledger
 
 ledger-mismatch: layout
 	signoff sim studies/ledger.toml ledger --corner tt --samples $(SAMPLES) -j 1 --out build/studies/ledger_mismatch

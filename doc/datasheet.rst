@@ -6,7 +6,8 @@ so that a 500 MHz counter resolves the phase error of an all-digital PLL in
 steps of about 31 ps. It converts once per 50 ns frame (20 MS/s) and reports
 the sign, a count of clock periods and an over-range flag. It is built on IHP
 SG13G2 with sg13_lv devices and is specified from 1.08 to 1.32 V and from -40
-to 125 C.
+to 125 C. The gain with INA leading is below its minimum at 1.32 V and 125 C
+with typical and slow devices (Limits still missed).
 Full scale is 200 ps at the input and 12.8 ns at the output.
 
 Operation
@@ -210,7 +211,8 @@ Min and max are taken over the three corners and typ is tt:
 - ff_hot: ff devices, 1.32 V, 125 C, passives at bcs
 
 The headroom and frame rows set their own supply (1.08 V and 1.32 V) at every
-corner. Rows with figures at tt only are given as typ.
+corner, and the two gain rows at 1.32 V and 125 C set both with each corner's
+devices and passives. Rows with figures at tt only are given as typ.
 
 Where each figure comes from: every row of the ``putax`` configuration is
 simulated with the ramp core extracted from its layout (capacitance only),
@@ -353,6 +355,18 @@ and the charge ledger's record of where the transfer bends.
        45 fC of top-gate edge charge into the ramp node). Seven kinds of
        steering change were tried on ledger block runs; none passed, so the
        core was not redrawn.
+   * - Time gain, INA leading, at 1.32 V and 125 C
+     - 61.34 with tt devices, 60.90 with ss devices and wcs passives
+       (63.29 with ff devices)
+     - 61.44 to 66.56
+     - ``signoff sim signoff/putax.toml gain`` at 1.32 V and 125 C on the
+       cells of commit 6e71c7f. The B-leading gain is met there (62.04 and
+       61.63). The charge ledger puts the loss in the lead phase: YD drains
+       into X1 after the leading edge, and at 125 C 14 to 15 fC of it is
+       still out at 200 ps, against 6 to 8 fC at -40 and 27 C. Three
+       attempts on the dump's timing and the unit drain target either pushed
+       the gain at ss_cold above 66.56 or raised the nonlinearity at tt by
+       more than a tenth.
    * - Offset
      - -18.2 to 22.6 ps (mean plus and minus three sigma)
      - 15 ps, mean plus three sigma

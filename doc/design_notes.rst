@@ -153,6 +153,13 @@ Benches
 - **The ledger's lead phase started at half swing of the top gate,** which
   booked most of a branch's turn-on charge (its Y node charges from about 10%
   of the gate swing) in the phase before. Phases now start at 10% of the gate.
+- **No bench ran typical or slow devices at 125 C.** The three corners pair
+  ss with -40 C and ff with 125 C, and the crossings study adds only ss at
+  1.32 V and ff at 1.08 V, so the gain with A leading fell to 61.34 (tt) and
+  60.90 (ss) at 1.32 V and 125 C unseen. The gain rows now also run at 1.32 V
+  and 125 C with each corner's devices and passives (gain_pos_hot_high and
+  gain_neg_hot_high); the circuit is not mended yet (section Gain at 1.32 V
+  and 125 C).
 - **gain_zero refused a sample whose offset exceeds 5 ps.** The first
   ``make mismatch`` run stopped on 11 of 30 samples, because the fit through
   zero required every output to have the sign of its input, and a -5 ps input
@@ -1109,6 +1116,130 @@ unit current of today's frame does not allow. The plan's power budget
 clock, a longer slow ramp from an earlier precharge, a smaller bias and
 comparator tails and a higher-resistance divider. None of these has been tried
 yet, so the row stays pending with 1.2545 mW.
+
+Gain at 1.32 V and 125 C (61.44 to 66.56)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain bench ran once at every crossing of 1.08 and 1.32 V with -40 and
+125 C, for tt, ss and ff devices with each corner's passives
+(``signoff sim signoff/putax.toml gain --corner tt,ss_cold,ff_hot --at
+vdd=1.08,1.32 --at temp=-40,125`` on the cells of commit 6e71c7f, ramp core
+extracted). Each cell gives gain_pos, gain_neg and inl_pct:
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices, passives
+     - -40 C, 1.08 V
+     - -40 C, 1.32 V
+     - 125 C, 1.08 V
+     - 125 C, 1.32 V
+   * - tt, typical
+     - 64.70 / 65.31 / 1.91%
+     - 64.02 / 64.91 / 1.62%
+     - 62.24 / 62.72 / 0.91%
+     - 61.34 / 62.04 / 0.80%
+   * - ss, wcs
+     - 65.37 / 65.80 / 1.83%
+     - 64.52 / 65.40 / 2.42%
+     - 62.22 / 62.68 / 0.89%
+     - 60.90 / 61.63 / 0.61%
+   * - ff, bcs
+     - 64.67 / 65.38 / 1.39%
+     - 63.49 / 64.39 / 1.03%
+     - 62.38 / 62.94 / 1.10%
+     - 63.29 / 63.97 / 0.78%
+
+The A-leading gain is under 61.44 with tt and ss devices at 1.32 V and
+125 C. With tt and ss devices the gain falls by 4 to 6% from -40 to 125 C and
+by 1.1 to 2.1% more from 1.08 to 1.32 V at 125 C. The nonlinearity falls as
+the temperature rises. gain_pos_hot_high and gain_neg_hot_high hold both
+gains at 1.32 V and 125 C with each corner's devices and passives; the
+B-leading one is met (61.63 at ss) and the A-leading one stays in
+signoff/pending.
+
+The charge ledger at the same conditions (``signoff sim studies/ledger.toml
+ledger --corner tt,tt_hot_high,ss_hot_high,ff_hot`` and ``--corner
+ss_cold,ff_hot_low``, cells of commit 6e71c7f) agrees with the gain bench
+within 0.4 (0.07 at ss_hot_high) and shows where the charge goes. Slope
+over IB1 (A / B leading) and ledger gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - slope over IB1
+     - ledger gain
+     - dump's charge into X1 in the lead phase at 10, 40, 100, 200 ps (fC)
+   * - ss_cold
+     - 1.013 / 1.021
+     - 65.00 / 65.53
+     - 3.7, 14.0, 29.8, 6.4
+   * - tt
+     - 0.980 / 0.991
+     - 62.87 / 63.55
+     - 3.7, 13.8, 25.0, 7.9
+   * - tt_hot_high (tt, 1.32 V, 125 C)
+     - 0.959 / 0.969
+     - 61.52 / 62.19
+     - 3.7, 13.7, 25.3, 15.0
+   * - ss_hot_high (ss, 1.32 V, 125 C, wcs)
+     - 0.950 / 0.960
+     - 60.97 / 61.60
+     - 3.6, 13.9, 28.2, 13.9
+   * - ff_hot
+     - 0.990 / 1.000
+     - 63.49 / 64.14
+     - 3.7, 13.6, 19.0, 9.7
+
+The loss is in the lead phase. Between tt and tt_hot_high (same IB1,
+366 uA) the A - B charge of the fixed cascodes at X1 loses 0.75 fC per
+100 ps of input, and the dump's cascode is the branch that changes: YD drains
+into X1 after the leading edge at every condition, up to 25 to 30 fC at
+100 ps, and at -40 and 27 C the reverse refill after the dump's gate kick has
+brought most of it back by 200 ps (6.4 and 7.9 fC left). At 125 C with tt and
+ss devices 14 to 15 fC is still out at 200 ps, so the units take that charge
+from YD instead of A across the whole fit range. Fitted over 10 to 200 ps,
+the dump's lead-phase charge takes 3.2% of IB1 times the input at tt, 15.1%
+at tt_hot_high and 16.2% at ss_hot_high. YD sits 0.39 V above X1 with the
+dump on at tt and 0.45 V at ss_hot_high (0.50 V at ff_hot, whose faster
+gating returns the charge sooner).
+
+Attempts, each first as a ledger block run (variant files of the ledger in
+the run folder ``/work/runs/variants``, outside the repository) at ss_cold,
+tt and ss_hot_high. A circuit change that worsened a listed miss by more than
+a tenth was left out. None was kept, so the core and the gating are as
+before.
+
+1. **A faster dump release** (the dump's NAND2 at k=12 and its driver's
+   pull-down at 36u): slope over IB1 1.128 / 1.135 at ss_cold, 1.044 /
+   1.055 at tt and 1.010 / 1.020 at ss_hot_high (ledger gains 72.40 / 72.84,
+   66.99 / 67.68 and 64.82 / 65.49). The release moves the gain by 11% at
+   ss_cold and 6% at ss_hot_high, so it widens the spread over temperature
+   that it was meant to close.
+2. **A half step of the same with T0 two inverters longer.** T0 alone, two
+   inverters longer, gave 0.970 / 0.978 at ss_cold, 0.959 / 0.969 at tt and
+   0.928 / 0.938 at ss_hot_high, the same ratio of cold to hot as the
+   release. Together (NAND2 at k=10, pull-down 30u): 1.029 / 1.036,
+   0.993 / 1.005 and 0.960 / 0.970, ledger gain 61.60 at ss_hot_high and
+   66.56 (B leading) at ss_cold, with the headroom at ss_cold down from 59.4
+   to 11.5 mV and the deviation up from 1.35 to 2.14 fC. Left out.
+3. **A higher unit drain target** (XRY from 61 to 66 and 69 um, about 8% and
+   13% more X1), which raised the gain more at 125 C than at -40 C in the
+   ledger (66 um: 1.019 / 1.028 at ss_cold, 0.993 / 1.004 at tt,
+   0.961 / 0.971 at ss_hot_high). Gain bench on a copy of the tree with
+   66 um: 63.80 / 64.50 and inl_pct 1.45% at tt, 65.75 / 66.32 and 1.86% at
+   ss_cold, 63.54 / 64.21 and 0.74% at ff_hot, 61.99 / 62.72 with tt and
+   61.64 / 62.35 with ss devices at 1.32 V and 125 C. Every gain is met, but
+   the nonlinearity at tt rises from 1.18% to 1.45%, more than a tenth, so
+   it was left out. With 69 um the hot crossings read 62.44 and 62.09 (A
+   leading), but ss_cold reads 66.55 with B leading and tt 1.65%.
+
+The three levers that move the gain all act on the dump's exchange at X1
+through its timing or its levels, and the first two scale with the gate
+delays, which are longest at ss_cold. A mend at the cause takes YD's charge
+out of the lead phase (the quiet leading hand-over of the plan), which is a
+change to the drawn switches.
 
 Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

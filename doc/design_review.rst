@@ -9,7 +9,8 @@ show the fault if it came back. A second reading of the plan raised cases C1 to
 C3, each checked as its row says.
 
 R16 was found by the power bench once the flow existed, and R17 by the logic
-bench while the sequencer's clock gates were added for R16. The clock gates
+bench while the sequencer's clock gates were added for R16. R42 was found by
+the gain bench at the crossings of 1.32 V and 125 C. The clock gates
 were not given a separate review reading.
 
 R18 to R32 come from two later readings of the plan, one of the revision after
@@ -370,3 +371,9 @@ the plan.
        each branch's own hand-over (Y node and top edge) settled well inside T0
        at ss_cold. The ledger decides between them.
      - charge ledger
+   * - R42
+     - moderate
+     - No bench ran tt or ss devices at 125 C. At 1.32 V and 125 C the
+       A-leading gain is 61.34 (tt) and 60.90 (ss).
+     - Gain rows at 1.32 V and 125 C for each corner; circuit not mended yet.
+     - gain_pos_hot_high, gain_neg_hot_high

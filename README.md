@@ -52,7 +52,9 @@ with an empty HOME, read from its `build/signoff/*/spec/values.csv` and its
 bench logs. signoff marks the putax rows "schematic" because the bias and the
 gating logic are schematics, and the drawn core's own configuration marks the
 same headroom figures "layout". The logic and flow rows come from the RTL and
-the routed sequencer. Open rows, with their reasons, are listed in
+the routed sequencer. The two rows at 1.32 V and 125 C come from
+`signoff sim signoff/putax.toml gain --corner tt,ss_cold,ff_hot --at vdd=1.32
+--at temp=125` on the cells of commit 6e71c7f. Open rows, with their reasons, are listed in
 `signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives the full
 electrical table.
 
@@ -60,6 +62,8 @@ electrical table.
 |---|---|---|---|---|---|
 | gain_pos | 62.90 | 65.37 | 63.29 | 61.44 to 66.56 | met |
 | gain_neg | 63.61 | 65.80 | 63.97 | 61.44 to 66.56 | met |
+| gain_pos_hot_high (A leading at 1.32 V and 125 C, each corner's devices and passives) | 61.34 | 60.90 | 63.29 | 61.44 to 66.56 | missed with tt and ss devices, pending |
+| gain_neg_hot_high (B leading at 1.32 V and 125 C) | 62.04 | 61.63 | 63.97 | 61.44 to 66.56 | met |
 | model_gain (model against transistors, worse sign) | 0.11 % | 0.33 % | 0.59 % | at most 1 % | met |
 | function (model_errors) | 0 | 0 | 0 | 0 | met |
 | function_tt (ideal_errors) | 0 | | | 0 | met |
@@ -96,8 +100,13 @@ window counter left uncleared by precharge fails the logic bench. That CI run
 of e6e2bbb took 607 s on the otherwise idle 8-core machine; its longest bench
 is the gain bench, 311 s at ss_cold (299 s at tt).
 
-Nonlinearity, offset and power are still missed, and so is the gain over
-mismatch. The charge ledger (`make ledger`) measures where the transfer
+The gain with A leading is missed at 1.32 V and 125 C with typical and slow
+devices (61.34 and 60.90 against at least 61.44), so the gain is met at the
+three corners but not over the whole specified range of supply and
+temperature. The charge ledger puts the loss in the lead phase, where the
+dump's intermediate node YD drains into X1 after the leading edge and has not
+given the charge back by 200 ps at 125 C. Nonlinearity, offset and power are
+still missed, and so is the gain over mismatch. The charge ledger (`make ledger`) measures where the transfer
 bends: a wave through X1 and each branch's own hand-over, 0.85 to 1.85 fC off
 a straight line against the 0.3 fC that the plan asks before the core is
 redrawn. Seven kinds of steering change were tried on ledger block runs and
@@ -151,10 +160,10 @@ These studies run outside CI and are recorded in `doc/design_notes.rst`:
 - `make mismatch` runs the gain bench over 30 fixed-seed mismatch samples at tt
   and at ss_cold (`SAMPLES=3` for a quick check), about two hours.
 - `make ledger` runs the charge ledger of the extracted core at tt, ss_cold,
-  ss_cold_high and ff_hot_low: the charge of every branch into the ramp
+  ss_cold_high and ff_hot_low, and with tt and ss devices at 1.32 V and
+  125 C (tt_hot_high, ss_hot_high): the charge of every branch into the ramp
   nodes, X1 and the Y nodes in each phase of a conversion, for inputs of 5 to
-  200 ps of each sign, and the A - B charge against its line (about 6
-  minutes). `make ledger-mismatch` repeats it at tt over 30 fixed-seed samples
+  200 ps of each sign, and the A - B charge against its line. `make ledger-mismatch` repeats it at tt over 30 fixed-seed samples
   for the spread of each sign's intercept (about 45 minutes).
 - `make offset-terms` measures each term of the offset budget with 30
   fixed-seed samples of its block.
