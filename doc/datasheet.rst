@@ -177,9 +177,11 @@ after reset is enough as long as the clock and the inputs keep their ratio.
 **Reset and power-up.** RSTN low clears every register, holds PRE and VALID
 low and parks the frame counter on cycle 24. The first rising CLK edge after
 RSTN is released opens cycle 0 without a VALID, and the first result follows
-48 ns later. After power-up the bias needs 0.9 to 1.8 us to bring VBN and VCN
-within 1 mV (hand decks of the bias, no bench covers power-up), so results
-before then should be discarded.
+48 ns later. After power-up the bias needs 1.51 to 2.01 us to bring VBN and VCN
+within 1 mV once the supply has ramped in 1 us (startup row at the three
+corners, IREF from the bench reference, CI run of .ci/run on a clean clone of
+e6e2bbb), so results before then should be discarded. That time includes the
+bench reference's own settling.
 
 **Reading a result.** SIGN, COUNT and OVER change on the CLK edge that raises
 VALID and hold until the same edge of the next frame. They should be captured
@@ -346,7 +348,8 @@ and the charge ledger's record of where the transfer bends.
      - Limit
      - Reason
    * - Nonlinearity
-     - 1.18% at tt, 1.83% at ss_cold, 0.78% at ff_hot
+     - 1.18% at tt, 1.83% at ss_cold, 0.78% at ff_hot, at the eight fit
+       inputs
      - 1% of full scale
      - The charge ledger (``make ledger`` on commit a8a17a3) reads the A - B
        charge 0.85 to 1.85 fC off its line at its four conditions. A wave

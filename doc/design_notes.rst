@@ -1246,11 +1246,11 @@ Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 
 The gain rows are met at every corner since the second circuit (CI run on a clean
 clone of commit 07447cd): gain_pos 62.91, 65.35 and 63.28, gain_neg 63.59, 65.90 and 63.96
-at tt, ss_cold and ff_hot. The nonlinearity is 1.17%, 1.84% and 0.80%. The
-third round measured the exchange with the charge ledger and tried seven kinds
-of steering change on ledger block runs (section The charge ledger); none was
-drawn. Two more attempts on the extracted core in the second round, after the
-six of the second circuit above:
+at tt, ss_cold and ff_hot. The nonlinearity is 1.17%, 1.84% and 0.80% at the
+eight fit inputs. The third round measured the exchange with the charge
+ledger and tried seven kinds of steering change on ledger block runs (section
+The charge ledger); none was drawn. Two more attempts on the extracted core
+in the second round, after the six of the second circuit above:
 
 7. **T0 two inverters longer.** At ss_cold the top switch edges take about
    150 ps, and the shared phase was a runt there, so B took less than its half

@@ -31,17 +31,17 @@ class Row:
 
 
 # TABLE ROWS
+FIT = "line fit over 10, 20, 40, 70, 100, 130, 160 and 200 ps, one frame each after a settling frame, offset removed"
 ROWS = [
-    Row("putax", "gain_pos", "Time gain, INA leading", "line fit over 10 to 200 ps, offset removed", 2,
-        tight="gain_pos_tight"),
-    Row("putax", "gain_neg", "Time gain, INB leading", "line fit over 10 to 200 ps, offset removed", 2,
-        tight="gain_neg_tight"),
+    Row("putax", "gain_pos", "Time gain, INA leading", FIT, 2, tight="gain_pos_tight"),
+    Row("putax", "gain_neg", "Time gain, INB leading", FIT, 2, tight="gain_neg_tight"),
     Row("putax", "gain_pos_hot_high", "Time gain, INA leading, 1.32 V and 125 C",
-        "each corner's devices and passives, line fit over 10 to 200 ps, offset removed", 2),
+        f"each corner's devices and passives, {FIT}", 2),
     Row("putax", "gain_neg_hot_high", "Time gain, INB leading, 1.32 V and 125 C",
-        "each corner's devices and passives, line fit over 10 to 200 ps, offset removed", 2),
+        f"each corner's devices and passives, {FIT}", 2),
     Row("putax", "gain_zero", "Time gain through zero", "one line over 5, 10 and 20 ps of each sign at the pins", 1),
-    Row("putax", "nonlinearity", "Nonlinearity", "worst residual of both fits, of the 12.8 ns full scale", 2),
+    Row("putax", "nonlinearity", "Nonlinearity",
+        "worst residual of both fits at the eight fit inputs, of the 12.8 ns full scale", 2),
     Row("putax", "offset", "Input offset, untrimmed", "tt, 30 mismatch samples, mean and mean -/+ 3 sigma", 2),
     Row("putax", "memory", "Memory", "100 ps after a full-scale input, of full scale", 3),
     Row("putax", "jitter", "Jitter, input-referred rms", "estimate from .noise", 3),

@@ -58,6 +58,11 @@ the routed sequencer. The two rows at 1.32 V and 125 C come from
 `signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives the full
 electrical table.
 
+The gain of each sign is the slope of a line fitted to the output at inputs of
+10, 20, 40, 70, 100, 130, 160 and 200 ps, one frame each after a settling
+frame, offset removed (the gain bench). The nonlinearity is the worst residual
+of the two fits at those eight inputs, in percent of the 12.8 ns full scale.
+
 | row | tt | ss_cold | ff_hot | limit | status |
 |---|---|---|---|---|---|
 | gain_pos | 62.90 | 65.37 | 63.29 | 61.44 to 66.56 | met |
@@ -67,7 +72,7 @@ electrical table.
 | model_gain (model against transistors, worse sign) | 0.11 % | 0.33 % | 0.59 % | at most 1 % | met |
 | function (model_errors) | 0 | 0 | 0 | 0 | met |
 | function_tt (ideal_errors) | 0 | | | 0 | met |
-| nonlinearity | 1.18 % | 1.83 % | 0.78 % | at most 1 % | missed, pending |
+| nonlinearity, at the eight fit inputs | 1.18 % | 1.83 % | 0.78 % | at most 1 % | missed, pending |
 | offset (mean plus and minus three sigma, 30 samples) | -18.2 to 22.6 ps | | | within 15 ps | missed, pending |
 | memory | 0.046 % | 0.045 % | 0.008 % | at most 1 % | met |
 | headroom at 1.08 V | 65.6 mV | 58.1 mV | 66.0 mV | at least 0 | met |
