@@ -1244,9 +1244,11 @@ change to the drawn switches.
 Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gain rows are met at every corner since the second circuit (CI run on a clean
-clone of commit 07447cd): gain_pos 62.91, 65.35 and 63.28, gain_neg 63.59, 65.90 and 63.96
-at tt, ss_cold and ff_hot. The nonlinearity is 1.17%, 1.84% and 0.80% at the
+The gain rows are met at the three corners since the second circuit, though
+not at 1.32 V and 125 C with tt and ss devices (section Gain at 1.32 V and
+125 C). The CI run on a clean clone of commit 07447cd gave gain_pos 62.91,
+65.35 and 63.28 and gain_neg 63.59, 65.90 and 63.96 at tt, ss_cold and
+ff_hot. The nonlinearity is 1.17%, 1.84% and 0.80% at the
 eight fit inputs. The third round measured the exchange with the charge
 ledger and tried seven kinds of steering change on ledger block runs (section
 The charge ledger); none was drawn. Two more attempts on the extracted core
