@@ -336,7 +336,7 @@ Limits still missed
 -------------------
 
 The rows below are missed in the CI run of .ci/run on a clean clone of
-e6e2bbb, unless another run is named. The design notes keep every attempt,
+3ba9b5c, unless another run is named. The design notes keep every attempt,
 and the charge ledger's record of where the transfer bends.
 
 .. list-table::
@@ -362,9 +362,8 @@ and the charge ledger's record of where the transfer bends.
      - 61.34 with tt devices, 60.90 with ss devices and wcs passives
        (63.29 with ff devices)
      - 61.44 to 66.56
-     - ``signoff sim signoff/putax.toml gain`` at 1.32 V and 125 C on the
-       cells of commit 6e71c7f. The B-leading gain is met there (62.04 and
-       61.63). The charge ledger puts the loss in the lead phase: YD drains
+     - Gain bench at 1.32 V and 125 C. The B-leading gain is met there
+       (62.04 and 61.63). The charge ledger puts the loss in the lead phase: YD drains
        into X1 after the leading edge, and at 125 C 14 to 15 fC of it is
        still out at 200 ps, against 6 to 8 fC at -40 and 27 C. Three
        attempts on the dump's timing and the unit drain target either pushed

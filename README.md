@@ -47,14 +47,14 @@ IB2 to their nodes, so no steering window is shorter than T0.
 The ramp core (sinks, switches, capacitors, divider, comparators) is drawn and
 every analog row below is simulated with it extracted (capacitance only). The
 bias, the gating logic and the arbiter are still schematics. All figures come
-from the CI run of `.ci/run` (`make test`) on a clean clone of commit e6e2bbb
+from the CI run of `.ci/run` (`make test`) on a clean clone of commit 3ba9b5c
 with an empty HOME, read from its `build/signoff/*/spec/values.csv` and its
 bench logs. signoff marks the putax rows "schematic" because the bias and the
 gating logic are schematics, and the drawn core's own configuration marks the
 same headroom figures "layout". The logic and flow rows come from the RTL and
-the routed sequencer. The two rows at 1.32 V and 125 C come from
-`signoff sim signoff/putax.toml gain --corner tt,ss_cold,ff_hot --at vdd=1.32
---at temp=125` on the cells of commit 6e71c7f. Open rows, with their reasons, are listed in
+the routed sequencer. The two gain rows at 1.32 V and 125 C run the gain
+bench with each corner's devices and passives at that supply and temperature.
+Open rows, with their reasons, are listed in
 `signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives the full
 electrical table.
 
@@ -102,8 +102,9 @@ the RB wire taken the long way round in the layout fails the frame row, the
 IB2 unit of A drawn with l=9u fails unit_ratio (the ratio bench on a patched
 copy of the tree of a8a17a3 read 58.82 for node A at tt, outside CI), and the
 window counter left uncleared by precharge fails the logic bench. That CI run
-of e6e2bbb took 607 s on the otherwise idle 8-core machine; its longest bench
-is the gain bench, 311 s at ss_cold (299 s at tt).
+of 3ba9b5c took 892 s on the otherwise idle 8-core machine; its longest bench
+is the gain bench, about 353 s at ss_cold (313 s at tt and at ff_hot, 235 to
+296 s at 1.32 V and 125 C), read from the times of its run folders.
 
 The gain with A leading is missed at 1.32 V and 125 C with typical and slow
 devices (61.34 and 60.90 against at least 61.44), so the gain is met at the
