@@ -363,12 +363,14 @@ and the charge ledger's record of where the transfer bends.
        (63.29 with ff devices)
      - 61.44 to 66.56
      - Gain bench at 1.32 V and 125 C. The B-leading gain is met there
-       (62.04 and 61.63). The charge ledger puts the loss in the lead phase: YD drains
-       into X1 after the leading edge, and at 125 C 14 to 15 fC of it is
-       still out at 200 ps, against 6 to 8 fC at -40 and 27 C. Three
-       attempts on the dump's timing and the unit drain target either pushed
-       the gain at ss_cold above 66.56 or raised the nonlinearity at tt by
-       more than a tenth.
+       (62.04 and 61.63). The charge ledger (``signoff sim
+       studies/ledger.toml ledger`` on the cells of commit 6e71c7f) puts the
+       loss in the lead phase: YD drains into X1 after the leading edge, and
+       at 125 C 14 to 15 fC of it is still out at 200 ps, against 6 to 8 fC
+       at -40 and 27 C. Three attempts (a faster dump release, the same
+       with a longer T0, a higher unit drain target) either raised the
+       ledger gain at ss_cold to 66.56 or more, cut the headroom at ss_cold
+       to 11.5 mV, or raised the nonlinearity at tt by more than a tenth.
    * - Offset
      - -18.2 to 22.6 ps (mean plus and minus three sigma)
      - 15 ps, mean plus three sigma
