@@ -1205,9 +1205,9 @@ at tt_hot_high and 16.2% at ss_hot_high. YD sits 0.39 V above X1 with the
 dump on at tt and 0.45 V at ss_hot_high (0.50 V at ff_hot, whose faster
 gating returns the charge sooner).
 
-Attempts, each first as a ledger block run (variant files of the ledger in
-the run folder ``/work/runs/variants``, outside the repository) at ss_cold,
-tt and ss_hot_high. A circuit change that worsened a listed miss by more than
+Attempts, each first as a ledger block run on the cells of commit 6e71c7f
+(variant files of the ledger in the run folder ``/work/runs/variants``,
+outside the repository) at ss_cold, tt and ss_hot_high. A circuit change that worsened a listed miss by more than
 a tenth was left out. None was kept, so the core and the gating are as
 before.
 
@@ -1227,8 +1227,8 @@ before.
 3. **A higher unit drain target** (XRY from 61 to 66 and 69 um, about 8% and
    13% more X1), which raised the gain more at 125 C than at -40 C in the
    ledger (66 um: 1.019 / 1.028 at ss_cold, 0.993 / 1.004 at tt,
-   0.961 / 0.971 at ss_hot_high). Gain bench on a copy of the tree with
-   66 um: 63.80 / 64.50 and inl_pct 1.45% at tt, 65.75 / 66.32 and 1.86% at
+   0.961 / 0.971 at ss_hot_high). Gain bench on a copy of the tree of
+   6e71c7f with 66 um: 63.80 / 64.50 and inl_pct 1.45% at tt, 65.75 / 66.32 and 1.86% at
    ss_cold, 63.54 / 64.21 and 0.74% at ff_hot, 61.99 / 62.72 with tt and
    61.64 / 62.35 with ss devices at 1.32 V and 125 C. Every gain is met, but
    the nonlinearity at tt rises from 1.18% to 1.45%, more than a tenth, so
