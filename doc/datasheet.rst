@@ -367,10 +367,15 @@ and the charge ledger's record of where the transfer bends.
        studies/ledger.toml ledger`` on the cells of commit 6e71c7f) puts the
        loss in the lead phase: YD drains into X1 after the leading edge, and
        at 125 C 14 to 15 fC of it is still out at 200 ps, against 6 to 8 fC
-       at -40 and 27 C. Three attempts (a faster dump release, the same
-       with a longer T0, a higher unit drain target) either raised the
-       ledger gain at ss_cold to 66.56 or more, cut the headroom at ss_cold
-       to 11.5 mV, or raised the nonlinearity at tt by more than a tenth.
+       at -40 and 27 C. Six attempts were left out. Three changes to the
+       gating and the bias raised the ledger gain at ss_cold to 66.56 or
+       more, cut the headroom at ss_cold to 11.5 mV, or raised the
+       nonlinearity at tt by more than a tenth. A smaller dump top switch
+       (64u/0.13u), drawn with a longer T0 or a stronger dump driver, put
+       every gain within 62.10 to 65.91 but raised the nonlinearity at
+       ff_hot from 0.78% to between 0.88% and 1.66%, and the longer T0 left
+       -18.6 mV of headroom at ss, -40 C and 1.08 V with bcs passives
+       (gain and headroom benches on copies of commit 585ad7e).
    * - Offset
      - -18.2 to 22.6 ps (mean plus and minus three sigma)
      - 15 ps, mean plus three sigma

@@ -1238,8 +1238,134 @@ before.
 The three levers that move the gain all act on the dump's exchange at X1
 through its timing or its levels, and the first two scale with the gate
 delays, which are longest at ss_cold. A mend at the cause takes YD's charge
-out of the lead phase (the quiet leading hand-over of the plan), which is a
-change to the drawn switches.
+out of the lead phase, which is a change to the drawn switches.
+
+The next attempts changed the dump's own top device (XTD), whose drain is on
+VDD and which therefore needs no gm/gds. As a twin of XTA (128u/0.26u) it
+holds YD 0.41 V above X1 with the dump on at tt, and its falling gate kicks
+YD 66 to 77 mV below X1, after which the dump's cascode refills YD from X1
+in reverse for 100 to 250 ps. Each variant was first a ledger block run on
+the extracted core of the cells of commit 585ad7e, with XTD's fingers
+removed or shortened in the extracted netlist (variant files in the run
+folder ``/work/runs/variants``, outside the repository). The first row is
+the ledger run of the cells of 6e71c7f above, whose core and gating are the
+same. T0 is the landed one unless the row says otherwise. Ledger gain with
+A / B leading, worst deviation and, at ss_cold, the ledger's headroom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - XTD, dump driver (XGD1), T0
+     - tt
+     - ss_hot_high
+     - ss_cold
+     - headroom at ss_cold
+   * - 128u/0.26u as drawn, 24u/36u, five gates
+     - 62.87 / 63.55, 0.85 fC
+     - 60.97 / 61.60, 0.66 fC
+     - 65.00 / 65.53, 1.35 fC
+     - 59.4 mV
+   * - 16u/0.26u
+     - 62.99 / 63.70, 1.49 fC
+     - 65.51 / 66.21, 1.51 fC
+     - 63.00 / 63.50, 1.02 fC
+     - 91.0 mV
+   * - 128u/0.13u
+     - 68.99 / 69.70, 1.11 fC
+     - 66.42 / 67.09, 0.67 fC
+     - 72.43 / 72.94, 1.79 fC
+     - 31.4 mV
+   * - 64u/0.13u
+     - 65.30 / 66.02, 0.85 fC
+     - 64.57 / 65.25, 0.96 fC
+     - 67.36 / 67.88, 0.75 fC
+     - 64.2 mV
+   * - 48u/0.13u
+     - 64.78 / 65.49, 1.06 fC
+     - 64.52 / 65.22, 1.12 fC
+     - 66.59 / 67.11, 0.64 fC
+     - 70.5 mV
+   * - 32u/0.13u
+     - 64.86 / 65.58, 1.27 fC
+     - 65.12 / 65.83, 1.30 fC
+     - 66.61 / 67.12, 0.76 fC
+     - 73.7 mV
+   * - 64u/0.13u, T0 two inverters longer
+     - 63.99 / 64.71, 0.56 fC
+     - 63.19 / 63.90, 0.62 fC
+     - 64.63 / 65.15, 1.24 fC
+     - 25.5 mV
+   * - 64u/0.13u, XGD1 36u/36u
+     - 65.06 / 65.76, 0.84 fC
+     - 64.43 / 65.11, 0.92 fC
+     - 66.35 / 66.86, 0.67 fC
+     - 65.9 mV
+   * - 64u/0.13u, XGD1 48u/36u
+     - 64.51 / 65.20, 0.89 fC
+     - 63.99 / 64.65, 0.94 fC
+     - 65.00 / 65.51, 0.81 fC
+     - 69.1 mV
+   * - 64u/0.13u, XGD1 24u/42u
+     - 64.37 / 65.07, 0.96 fC
+     - 63.80 / 64.47, 1.03 fC
+     - 65.68 / 66.21, 0.71 fC
+     - 69.1 mV
+   * - 64u/0.13u, XGD1 24u/48u
+     - 63.51 / 64.20, 1.05 fC
+     - 63.06 / 63.71, 1.08 fC
+     - 64.15 / 64.68, 0.89 fC
+     - 73.8 mV
+
+A 32u/0.26u top gave 61.90 / 62.59 at ss_hot_high. With the 64u/0.13u top,
+XGD1 at 12u/36u, 24u/54u and 24u/72u gave 64.42, 62.70 and 60.58 (A leading)
+at tt, and at 6u/9u and 4u/9u the gain rose to 76.28 and 73.77 at ss_cold.
+The dump's PMOS, which turns the dump back on at the end of the shared
+phase, is the strongest of these levers and adds the most headroom. In the
+ledger of attempt 4 below the 64u/0.13u top holds YD 0.32 V above X1 at tt
+and its gate kicks YD 44 to 48 mV below X1, so the dump's charge into X1 in the lead
+phase is nearly flat from 130 ps on (16.4, 15.1 and 14.7 fC at 130, 160 and
+200 ps at tt, 21.2, 20.4 and 20.1 fC at tt_hot_high), where the drawn top
+gives it back by 7 to 8 fC over the same inputs at tt. The ledger gain then
+rises by 5.9% at ss_hot_high, 3.9% at tt and 3.6% at ss_cold, which leaves
+ss_cold above the window (67.88 with B leading), so a second lever has to
+bring the cold gain down.
+
+Three of them were drawn (the 64u/0.13u top in the layout generator, DRC
+and LVS clean, area unchanged) and run on the gain bench with the core
+extracted, on a copy of the tree of 585ad7e:
+
+4. **The 64u/0.13u top with T0 two inverters longer.** At every crossing of
+   1.08 and 1.32 V with -40 and 125 C both gains lie within 62.10 and 65.91
+   (tt 64.06 / 64.79, ss_cold 64.85 / 65.45, ff_hot 63.62 / 64.39, 62.95 and
+   63.27 with A leading at 1.32 V and 125 C with tt and ss devices). The
+   nonlinearity is 0.58% at tt and 1.52% at ss_cold, but 0.88% at ff_hot
+   against 0.78%. The offset bench at tt gives -23.8 to 24.5 ps (22.6 ps
+   before). The longer T0 costs the headroom at ss_cold: 25.1 mV on the
+   headroom bench, and -18.6 mV with the passives at bcs (``signoff sim
+   studies/crossings.toml headroom --corner ss_cold_bcs``), where the
+   crossings study had 17.3 mV. Left out, because the leading node then
+   ends below VTH at a crossing of the specification's ranges and the
+   nonlinearity at ff_hot is 13% worse. ``make ledger`` on the drawn core
+   gives a worst deviation of 0.54, 1.21, 0.65, 0.68, 0.70 and 0.60 fC at
+   tt, ss_cold, ss_cold_high, ff_hot_low, tt_hot_high and ss_hot_high.
+5. **The 64u/0.13u top with XGD1 at 24u/48u.** Gains 63.35 / 64.02 at tt,
+   64.08 / 64.75 at ss_cold, 63.91 / 64.59 at ff_hot, 63.02 and 62.96 with
+   A leading at 1.32 V and 125 C; headroom 73.6 mV at ss_cold and 35.2 mV
+   at ss_cold_bcs. The nonlinearity is 1.21% at tt and 1.09% at ss_cold,
+   but 1.66% at ff_hot against 0.78%, so it was left out.
+6. **The 64u/0.13u top with XGD1 at 48u/36u.** Gains 64.37 / 65.09 at tt,
+   65.08 / 65.53 at ss_cold, 65.01 / 65.70 at ff_hot, 64.04 and 63.89 with
+   A leading at 1.32 V and 125 C. The nonlinearity is 1.04% at tt and 1.00%
+   at ss_cold, but 1.54% at ff_hot, so it was left out.
+
+Each of the three brings every gain into the window and lowers the worst
+nonlinearity of the three corners (1.52%, 1.66% and 1.54% against 1.83%),
+but each worsens the nonlinearity at ff_hot by more than a tenth. Of the
+three, only the longer T0 keeps ff_hot near its figure (0.88%) and
+straightens the transfer at tt, and it takes 33 to 36 mV of headroom at
+ss, -40 C and 1.08 V, which the plan's longer slow ramp is meant to give
+back. The circuit therefore stays as drawn, and gain_pos_hot_high stays in
+signoff/pending with the gain bench's figures of the landed circuit.
 
 Gain (61.44 to 66.56) and nonlinearity (1% of full scale)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

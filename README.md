@@ -111,7 +111,11 @@ devices (61.34 and 60.90 against at least 61.44), so the gain is met at the
 three corners but not over the whole specified range of supply and
 temperature. The charge ledger puts the loss in the lead phase, where the
 dump's intermediate node YD drains into X1 after the leading edge and has not
-given the charge back by 200 ps at 125 C. Nonlinearity, offset and power are
+given the charge back by 200 ps at 125 C. A smaller dump top switch with a
+longer T0 or a stronger dump driver brings both gains into the window at
+every crossing, but it raises the nonlinearity at ff_hot by more than a
+tenth, so it was left out (`doc/design_notes.rst`, gain at 1.32 V and 125 C).
+Nonlinearity, offset and power are
 still missed, and so is the gain over mismatch. The charge ledger (`make ledger`) measures where the transfer
 bends: a wave through X1 and each branch's own hand-over, 0.85 to 1.85 fC off
 a straight line against the 0.3 fC that the plan asks before the core is
