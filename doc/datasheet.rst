@@ -372,7 +372,9 @@ and the charge ledger's record of where the transfer bends.
        more, cut the headroom at ss_cold to 11.5 mV, or raised the
        nonlinearity at tt by more than a tenth. A smaller dump top switch
        (64u/0.13u), drawn with a longer T0 or a stronger dump driver, put
-       every gain within 62.10 to 65.91 but raised the nonlinearity at
+       every gain that was run within 62.10 to 65.91 (every crossing of
+       supply and temperature for the longer T0, the three corners and
+       1.32 V and 125 C for the drivers) but raised the nonlinearity at
        ff_hot from 0.78% to between 0.88% and 1.66%, and the longer T0 left
        -18.6 mV of headroom at ss, -40 C and 1.08 V with bcs passives
        (gain and headroom benches on copies of commit 585ad7e).

@@ -1358,8 +1358,9 @@ extracted, on a copy of the tree of 585ad7e:
    A leading at 1.32 V and 125 C. The nonlinearity is 1.04% at tt and 1.00%
    at ss_cold, but 1.54% at ff_hot, so it was left out.
 
-Each of the three brings every gain into the window and lowers the worst
-nonlinearity of the three corners (1.52%, 1.66% and 1.54% against 1.83%),
+Each of the three brings every gain that was run into the window (at
+every crossing for attempt 4, at the three corners and at 1.32 V and 125 C
+for attempts 5 and 6) and lowers the worst nonlinearity of the three corners (1.52%, 1.66% and 1.54% against 1.83%),
 but each worsens the nonlinearity at ff_hot by more than a tenth. Of the
 three, only the longer T0 keeps ff_hot near its figure (0.88%) and
 straightens the transfer at tt, and it takes 33 to 36 mV of headroom at

@@ -112,8 +112,9 @@ three corners but not over the whole specified range of supply and
 temperature. The charge ledger puts the loss in the lead phase, where the
 dump's intermediate node YD drains into X1 after the leading edge and has not
 given the charge back by 200 ps at 125 C. A smaller dump top switch with a
-longer T0 or a stronger dump driver brings both gains into the window at
-every crossing, but it raises the nonlinearity at ff_hot by more than a
+longer T0 brings both gains into the window at every crossing of supply and
+temperature, and with a stronger dump driver at the three corners and at
+1.32 V and 125 C, but each raises the nonlinearity at ff_hot by more than a
 tenth, so it was left out (`doc/design_notes.rst`, gain at 1.32 V and 125 C).
 Nonlinearity, offset and power are
 still missed, and so is the gain over mismatch. The charge ledger (`make ledger`) measures where the transfer
